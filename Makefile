@@ -1,0 +1,53 @@
+VENV    := .venv
+PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+CELLS   := cfc_ota
+TOOLS   := signoff xschem ngspice magic netgen patch
+# xschem wants a .xschem folder under HOME; give it one of its own.
+XHOME   := $(abspath build/xschem_home)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all setup tools netlists gds test guard signoff clean
+
+all: netlists gds
+
+# SET-UP
+setup: tools $(VENV)/.installed
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem --rcfile xschemrc -n -s -q -x \
+	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# LAYOUTS
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py build/netlist/%.spice $(wildcard tayprim/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/$*.py --netlist build/netlist/$*.spice --out $@
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q
+
+guard: $(LAYOUTS)
+	$(PYTHON) -m tayprim.checks.guard_ring $(LAYOUTS)
+
+signoff: all
+	signoff run signoff/cfc_loop.toml
+
+clean:
+	rm -rf build

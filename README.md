@@ -1,0 +1,38 @@
+# tayprim
+
+tayprim is a Python library of matched layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). It places the kit's SG13_dev PCells with klayout.db and draws the wiring, taps and guard rings around them: common-centroid current mirrors, differential pairs with dummies, guard rings, and later the ratioed MIM array and the matched rppd array.
+
+We prove the library with one block, cfc_loop, the clockless frequency-control loop of a ripple-based buck converter. A frequency-to-voltage converter turns the comparator's period into the peak voltage VPK, and a folded-cascode OTA integrates VPK - VFC onto 10 pF to give the converter's control voltage VCNTL. The plan and its specification are in doc/ and signoff/cfc_loop.limits.toml.
+
+## Cells
+
+| Cell | What | State |
+|---|---|---|
+| cfc_ota | folded-cascode OTA with constant-gm bias, PMOS input pair | drawn, benches to come |
+| fvc_caps, cint, fvc, trim_dac, cfc_loop | the rest of the block | on signoff/pending |
+
+## Set-up
+
+Required tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice`, `magic`, `netgen`, and Python 3.11 as `python3`. `$PDK_ROOT` must hold ihp-sg13g2. Everything else is installed by the commands below into `.venv`. The tests and the build work with an empty HOME.
+
+| Job | Command |
+|---|---|
+| main job: install, build every netlist and layout, sign off | `make setup && make all signoff` |
+| tests | `make setup && make test` |
+
+`.ci/run` runs both, with the guard-ring check between them, and prints `signoff/pending`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`, which lists every row, cell, fault and view not built or not met yet.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| tayprim/ | the library |
+| layout/ | one generator script per cell |
+| xschem/ | schematics, symbols, xschemrc |
+| signoff/ | cfc_loop.toml, the locked limits, pending |
+| doc/ | design notes and run records |
+| tests/ | pytest; tests/cases for inputs we write, tests/faults for planted faults |
+
+`make` writes netlists to build/netlist and layouts to build/gds. Nothing under build/ is committed.
