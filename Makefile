@@ -35,9 +35,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # LAYOUTS
 gds: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py build/netlist/%.spice $(wildcard tayprim/*.py)
+build/gds/%.gds: layout/%.py $(wildcard tayprim/*.py)
 	@mkdir -p $(@D)
-	$(PYTHON) layout/$*.py --netlist build/netlist/$*.spice --out $@
+	$(PYTHON) layout/$*.py $@
 
 # CHECKS
 test:
