@@ -28,8 +28,8 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(XHOME)/.xschem
-	cd xschem && HOME=$(XHOME) xschem --rcfile xschemrc -n -s -q -x \
-	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $*.sch
+	HOME=$(XHOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # LAYOUTS

@@ -1,0 +1,39 @@
+#!/bin/sh
+# Write the OTA design decks into folder $1 and run them there, one ngspice thread each.
+set -e
+here=$(cd "$(dirname "$0")" && pwd)
+netlist=$(cd "$here/../.." && pwd)/build/netlist/cfc_ota.spice
+test -f "$netlist" || { echo "missing $netlist" >&2; exit 1; }
+mkdir -p "$1" && cd "$1"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
+cp "$here/opreport.inc" .
+
+# GAIN AND GM DECKS
+gain() {
+  sed -e "s#NETLIST#$netlist#" -e "s/MOSCORNER/$2/" -e "s/RESCORNER/$3/" -e "s/TEMPVAL/$4/" -e "s/IBIASVAL/$5/" \
+    "$here/gain_template.cir" > "gain_$1.cir"
+}
+gain tt mos_tt res_typ 27 1u
+gain ss_hot mos_ss res_wcs 125 0.95u
+gain ff_cold mos_ff res_bcs -40 1.05u
+gain tt_m40 mos_tt res_typ -40 1u
+gain tt_125 mos_tt res_typ 125 1u
+sed -e "s#NETLIST#$netlist#" "$here/op_template.cir" > op_tt.cir
+
+# START-UP DECKS
+tran() {
+  sed -e "s#NETLIST#$netlist#" -e "s/VDDSRC/$2/" -e "s/ENSRC/$3/" -e "s/IBSRC/$4/" -e "s/UICFLAG/$5/" \
+    -e "s/TRFILE/tran_$1.txt/" "$here/tran_template.cir" > "tran_$1.cir"
+}
+tran en 3.3 "pwl 0 0 2u 0 2.01u 3.3" 1u ""
+tran zero "pwl 0 0 5u 3.3" "pwl 0 0 5u 3.3" "pwl 0 0 5u 1u" uic
+tran stuck 3.3 3.3 1u uic
+# the zero-current state of the generator, forced with EN high
+sed -i 's/^cint out 0 10p/cint out 0 10p\n.ic v(xota.bias_p)=3.3 v(xota.bias_n)=0 v(xota.gen_source)=3.3 v(vdd)=3.3 v(en)=3.3 v(ibias)=2.05 v(xota.start)=0 v(inp)=0.842/' tran_stuck.cir
+
+export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+for deck in op_tt gain_tt gain_ss_hot gain_ff_cold gain_tt_m40 gain_tt_125 tran_en tran_zero tran_stuck; do
+  ngspice -b "$deck.cir" > "$deck.log" 2>&1 &
+done
+wait
+if grep -il 'error' ./*.log; then exit 1; fi

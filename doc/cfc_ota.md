@@ -1,0 +1,135 @@
+# cfc_ota
+
+The OTA of cfc_loop compares VPK (INP) with VFC (INN) and integrates the difference onto CINT through OUT. It is a folded cascode with a PMOS input pair in weak inversion, NMOS folding sinks, NMOS cascodes and a cascoded PMOS mirror load. OUT rises when INP rises above INN.
+
+## Design
+
+- The tail (XMtail, 1.0 uA) and the folding sinks (0.98 uA each) are mirrored from a constant-gm generator. XMgen_diode and XMgen_ratio (1:4) run in weak inversion with 93 kohm of rppd (XRgen_1 to XRgen_5) in the source of XMgen_ratio, so each branch carries n UT ln 4 / R, about 0.5 uA, and gm follows 1/R.
+- Each input device gets 0.5 uA, and each side of the load carries the sink current less that, 0.48 uA.
+- IBIAS is the drain and gate of XMibias_diode, a long PMOS (L = 20 um), so the IBIAS net sits 1.25 V below VDD and is itself the gate bias of the load cascodes. XMibias_ncasc mirrors 0.5 uA into XMbias_ncasc, a long NMOS diode whose 1.22 V sets the NMOS cascode gates (CASC_N). This leaves the sinks 0.49 V of drain voltage.
+- Start-up. XMstart_pullup mirrors 0.25 uA from IBIAS onto START. While the generator carries no current, START rises and XMstart_kick pulls BIAS_P down. Once running, XMstart_sense (0.5 uA capacity) holds START at 33 mV and the kick device leaks 5 fA. Start-up therefore needs the IBIAS reference to be present.
+- Power-down. EN_B comes from an HV inverter inside the cell. EN low pulls BIAS_P and IBIAS to VDD and BIAS_N, CASC_N and START to VSS, and XMoff_out holds OUT at VSS. While EN is low a reference that still sinks current draws it through XMoff_ibias.
+
+| Branch | uA at tt |
+|---|---|
+| tail and load (XMtail, XMload_a, XMload_b) | 1.97 |
+| constant-gm generator | 0.99 |
+| IBIAS diode, CASC_N branch and start-up pull-up | 1.75 |
+| total IDD | 4.71 |
+
+Input capacitance (cgg of one input device at the tt operating point) is 30 fF. Each input device is 30 um x 0.7 um, or 21 um2 in 10 fingers.
+
+## Device table
+
+Finger width is W total / ng. Matched devices in a group share finger width and L, and ratios are set by finger count. Each rppd segment is w = 0.5 um, b = 0, with its body on VSS. PMOS bulks are on VDD and NMOS bulks on VSS.
+
+| Instance | Type | W total | L | ng | D | G | S | B | Group |
+|---|---|---|---|---|---|---|---|---|---|
+| XMen_inv_p | sg13_hv_pmos | 1u | 0.5u | 1 | EN_B | EN | VDD | VDD | switches |
+| XMen_inv_n | sg13_hv_nmos | 0.5u | 0.5u | 1 | EN_B | EN | VSS | VSS | switches |
+| XMoff_bias_p | sg13_hv_pmos | 0.5u | 0.5u | 1 | BIAS_P | EN | VDD | VDD | switches |
+| XMoff_ibias | sg13_hv_pmos | 0.5u | 0.5u | 1 | IBIAS | EN | VDD | VDD | switches |
+| XMoff_bias_n | sg13_hv_nmos | 0.5u | 0.5u | 1 | BIAS_N | EN_B | VSS | VSS | switches |
+| XMoff_casc_n | sg13_hv_nmos | 0.5u | 0.5u | 1 | CASC_N | EN_B | VSS | VSS | switches |
+| XMoff_start | sg13_hv_nmos | 0.5u | 0.5u | 1 | START | EN_B | VSS | VSS | switches |
+| XMoff_out | sg13_hv_nmos | 0.5u | 0.5u | 1 | OUT | EN_B | VSS | VSS | switches |
+| XMgen_diode | sg13_hv_pmos | 16u | 2u | 4 | BIAS_P | BIAS_P | VDD | VDD | bias_p |
+| XMgen_ratio | sg13_hv_pmos | 64u | 2u | 16 | BIAS_N | BIAS_P | GEN_SOURCE | VDD | bias_p |
+| XRgen_1 | rppd | 0.5u | 36u | 1 | VDD (plus) | | GEN_R1 (minus) | VSS | bias_resistor |
+| XRgen_2 | rppd | 0.5u | 36u | 1 | GEN_R1 (plus) | | GEN_R2 (minus) | VSS | bias_resistor |
+| XRgen_3 | rppd | 0.5u | 36u | 1 | GEN_R2 (plus) | | GEN_R3 (minus) | VSS | bias_resistor |
+| XRgen_4 | rppd | 0.5u | 36u | 1 | GEN_R3 (plus) | | GEN_R4 (minus) | VSS | bias_resistor |
+| XRgen_5 | rppd | 0.5u | 36u | 1 | GEN_R4 (plus) | | GEN_SOURCE (minus) | VSS | bias_resistor |
+| XMgen_sink_diode | sg13_hv_nmos | 2u | 16u | 2 | BIAS_N | BIAS_N | VSS | VSS | sink |
+| XMgen_sink | sg13_hv_nmos | 2u | 16u | 2 | BIAS_P | BIAS_N | VSS | VSS | sink |
+| XMstart_pullup | sg13_hv_pmos | 1u | 20u | 1 | START | IBIAS | VDD | VDD | ibias_mirror |
+| XMstart_sense | sg13_hv_nmos | 4u | 16u | 4 | START | BIAS_N | VSS | VSS | sink |
+| XMstart_kick | sg13_hv_nmos | 0.5u | 4u | 1 | BIAS_P | START | VSS | VSS | startup |
+| XMibias_diode | sg13_hv_pmos | 4u | 20u | 4 | IBIAS | IBIAS | VDD | VDD | ibias_mirror |
+| XMibias_ncasc | sg13_hv_pmos | 2u | 20u | 2 | CASC_N | IBIAS | VDD | VDD | ibias_mirror |
+| XMbias_ncasc | sg13_hv_nmos | 0.5u | 16u | 1 | CASC_N | CASC_N | VSS | VSS | bias_cascode |
+| XMtail | sg13_hv_pmos | 32u | 2u | 8 | TAIL | BIAS_P | VDD | VDD | bias_p |
+| XMinput_a | sg13_hv_pmos | 30u | 0.7u | 10 | FOLD_A | INP | TAIL | VDD | input_pair |
+| XMinput_b | sg13_hv_pmos | 30u | 0.7u | 10 | FOLD_B | INN | TAIL | VDD | input_pair |
+| XMsink_a | sg13_hv_nmos | 4u | 16u | 4 | FOLD_A | BIAS_N | VSS | VSS | sink |
+| XMsink_b | sg13_hv_nmos | 4u | 16u | 4 | FOLD_B | BIAS_N | VSS | VSS | sink |
+| XMload_a | sg13_hv_pmos | 8u | 4u | 4 | LOAD_A | LOAD_GATE | VDD | VDD | load_mirror |
+| XMload_b | sg13_hv_pmos | 8u | 4u | 4 | LOAD_B | LOAD_GATE | VDD | VDD | load_mirror |
+| XMload_casc_a | sg13_hv_pmos | 4u | 1u | 2 | LOAD_GATE | IBIAS | LOAD_A | VDD | load_cascode |
+| XMload_casc_b | sg13_hv_pmos | 4u | 1u | 2 | OUT | IBIAS | LOAD_B | VDD | load_cascode |
+| XMcasc_n_a | sg13_hv_nmos | 4u | 1u | 2 | LOAD_GATE | CASC_N | FOLD_A | VSS | cascode_n |
+| XMcasc_n_b | sg13_hv_nmos | 4u | 1u | 2 | OUT | CASC_N | FOLD_B | VSS | cascode_n |
+
+| Group | Finger | Ratios |
+|---|---|---|
+| input_pair | 3 um x 0.7 um | 10 : 10 |
+| sink | 1 um x 16 um | sinks 4 : 4, generator 2 : 2, XMstart_sense 4 |
+| cascode_n | 2 um x 1 um | 2 : 2 |
+| load_mirror | 2 um x 4 um | 4 : 4 |
+| load_cascode | 2 um x 1 um | 2 : 2 |
+| bias_p | 4 um x 2 um | XMgen_diode 4, XMgen_ratio 16, XMtail 8 |
+| ibias_mirror | 1 um x 20 um | XMibias_diode 4, XMibias_ncasc 2, XMstart_pullup 1 |
+| bias_resistor | 0.5 um x 36 um | five equal segments in series |
+
+## Netlist
+
+xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cfc_ota.sym and the schematic both carry the ports in the order VDD VSS INP INN OUT EN IBIAS. The netlist command, run from the repository root, is:
+
+```
+xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o build/netlist -N cfc_ota.spice xschem/cfc_ota.sch
+```
+
+It writes build/netlist/cfc_ota.spice as `.subckt cfc_ota VDD VSS INP INN OUT EN IBIAS`. Without `top_is_subckt` the .subckt line comes out commented. We ran it with HOME set to an empty temporary folder, where xschem creates its own ~/.xschem, and got the same netlist. xschem/xschemrc sets the PDK variable to ihp-sg13g2 before it sources the kit's rc, because the kit's rc reads PDK from the environment and the environment here may name another kit.
+
+## Results
+
+Everything below comes from `benches/ota_design/make_decks.sh RUNDIR`, run after netlisting. The script writes each deck into RUNDIR and runs it with ngspice 45, one thread, PDK=ihp-sg13g2 and the kit's .spiceinit. The corners are `.lib cornerMOShv.lib mos_tt|mos_ss|mos_ff` and `.lib cornerRES.lib res_typ|res_wcs|res_bcs`. The gain decks hold OUT at vout with a servo on INN through a 1e12 H / 1 F pair, and read gain from v(OUT)/v(INP) at 1 mHz with CINT = 10 pF on OUT. Gm comes from a second instance whose OUT is held by a voltage source at vout, with INN = INP = vcm.
+
+Operating point, op_tt.cir (tt, 27 C, IBIAS 1 uA, vcm 0.842 V, vout 1.65 V). The margin is vds minus vdsat from the model.
+
+| Device | ID uA | vds V | vdsat V | margin V | gm uS |
+|---|---|---|---|---|---|
+| XMinput_a, XMinput_b | 0.501 | 1.44 | 0.104 | 1.33 | 12.99 |
+| XMtail | 1.002 | 1.37 | 0.114 | 1.26 | 18.2 |
+| XMsink_a, XMsink_b | 0.983 | 0.49 | 0.273 | 0.22 | 5.98 |
+| XMcasc_n_a / XMcasc_n_b | 0.482 | 2.05 / 1.16 | 0.111 | 1.94 / 1.05 | 11.6 |
+| XMload_a, XMload_b | 0.482 | 0.39 | 0.139 | 0.25 | 5.87 |
+| XMload_casc_a / XMload_casc_b | 0.482 | 0.37 / 1.26 | 0.124 | 0.24 / 1.14 | 7.67 |
+| XMgen_diode / XMgen_ratio | 0.499 / 0.494 | 0.66 / 2.36 | 0.114 / 0.105 | 0.55 / 2.26 | 9.05 / 11.3 |
+| XMgen_sink_diode / XMgen_sink | 0.494 / 0.498 | 0.89 / 2.64 | 0.273 | 0.62 / 2.37 | 3.0 |
+| XMibias_diode / XMibias_ncasc | 1.000 / 0.500 | 1.25 / 2.08 | 0.390 | 0.86 / 1.69 | 3.3 / 1.65 |
+| XMbias_ncasc | 0.500 | 1.22 | 0.474 | 0.74 | 1.68 |
+| XMstart_pullup | 0.250 | 3.27 | 0.390 | 2.88 | 0.83 |
+
+Every bias and signal device is saturated. XMstart_sense is in triode on purpose, since it holds START low. The switches are off and each leaks under 1 pA.
+
+DC gain and Gm, gain_*.cir. The gain is the least of the nine vcm and vout points, and Gm is read at vcm 0.842 V and vout 1.65 V.
+
+| Deck | Corner | Least gain dB (at vcm, vout) | Gm uS | Gm over vcm 0.64 to 1.34 V |
+|---|---|---|---|---|
+| gain_tt.cir | tt, 27 C, res_typ, IBIAS 1 uA | 86.5 (0.64, 0.9) | 12.92 | 12.73 to 12.99 |
+| gain_ss_hot.cir | ss, 125 C, res_wcs, IBIAS 0.95 uA | 84.6 (0.64, 0.9) | 11.29 | 11.09 to 11.35 |
+| gain_ff_cold.cir | ff, -40 C, res_bcs, IBIAS 1.05 uA | 86.9 (0.64, 0.9) | 14.79 | 14.60 to 14.85 |
+| gain_tt_m40.cir | tt, -40 C, res_typ | 87.2 (0.64, 0.9) | 13.09 | |
+| gain_tt_125.cir | tt, 125 C, res_typ | 84.2 (0.64, 0.9) | 12.62 | |
+
+By hand, ID/(n UT) with n = 1.49 gives the simulated 12.99 uS at 0.501 uA. At tt the constant-gm bias moves Gm by +1.3% at -40 C and -2.3% at 125 C. The corner spread of -13% and +14% comes mostly from rppd moving by 10% (rsh_rppd 286 and 234 ohm against 260 ohm).
+
+Power-down and start-up, tran_*.cir. The OTA runs as a follower into CINT with INP at 0.842 V.
+
+| Deck | Case | Result |
+|---|---|---|
+| tran_en.cir | EN low for 2 us | OUT 2.5 nV. IDD 1.000013 uA, of which 1.000 uA is the bench's IBIAS source drawn through XMoff_ibias, so the cell's own current is about 13 pA |
+| tran_en.cir | EN rises at 2 us | BIAS_P within 10 mV of its final value by 3.4 us and BIAS_N by 4.0 us. Slew from 0.2 V to 0.7 V is 0.149 V/us. OUT within 10 mV of 0.842 V at 8.3 us, and IDD is then 4.71 uA |
+| tran_zero.cir | all nodes at 0 V, VDD, EN and IBIAS ramped together over 5 us | BIAS_P settles by 5.0 us, and OUT reaches 0.832 V at 9.8 us and ends at 0.842 V |
+| tran_stuck.cir | BIAS_P at VDD and BIAS_N at VSS at t = 0 with EN high (the generator's zero-current state) | the start-up kicks and BIAS_P settles by 1.3 us, ending at the same operating point as the other two cases |
+
+None of the rows above fails.
+
+## Not yet done
+
+- We have not run sf_hot or fs_cold, the 40-sample offset bench or supply voltages of 3.0 and 3.6 V. The offset row is left to the signoff bench ota_dc.
+- The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.79 (ss_hot) and 1.27 (ff_cold) times nominal, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. If loop_overshoot at ff_cold comes out tight, we would lower the tt Gm toward 12 uS by lengthening the generator resistor by one segment. Moving XMgen_ratio to 20 fingers would do the same.
+- The smallest saturation margins are on the sinks (0.22 V) and the load mirror (0.25 V) at tt. We have not checked them at the five corners at vout 2.3 V, beyond gain staying above 84 dB there.
+- A chip reference that keeps sinking IBIAS while EN is low draws its current through XMoff_ibias.
+- The rppd body is tied to VSS in the schematic. Signoff's LVS has not yet seen this cell, so whether it wants the body as VSS or as sub! is still open.
