@@ -1,0 +1,44 @@
+from tayprim import devices, pattern
+from tayprim.devices import DeviceError
+
+# R3 of the design review: one finger 20% wider must move a side's merged width by 2% or more
+MAX_FINGERS_PER_SIDE = 10
+ORDERS = ("ABBA", "2d")
+NET_KEYS = ("gate_a", "gate_b", "drain_a", "drain_b", "source", "supply")
+
+
+def default_nets(kind):
+    return {"gate_a": "INA", "gate_b": "INB", "drain_a": "DA", "drain_b": "DB", "source": "TAIL",
+            "supply": devices.SUPPLIES[kind]}
+
+
+def diff_pair(layout, name, kind, finger_width, length, fingers_per_side, order="ABBA", dummies=1,
+              nets=None, rows=2):
+    """Differential pair of one-finger units, side A and side B, with dummies at both row ends and a tap ring."""
+    if kind not in devices.KINDS:
+        raise DeviceError(f"kind must be one of {sorted(devices.KINDS)}, not {kind!r}")
+    if isinstance(fingers_per_side, bool) or not isinstance(fingers_per_side, int) or fingers_per_side < 1:
+        raise DeviceError(f"fingers_per_side must be a positive integer, not {fingers_per_side!r}")
+    if fingers_per_side > MAX_FINGERS_PER_SIDE:
+        raise DeviceError(f"{fingers_per_side} fingers per side is over {MAX_FINGERS_PER_SIDE}; "
+                          "a widened finger would then move the merged width by under 2%")
+    if order not in ORDERS:
+        raise DeviceError(f"order must be one of {ORDERS}, not {order!r}")
+    chosen = default_nets(kind)
+    unknown = sorted(set(nets or {}) - set(NET_KEYS))
+    if unknown:
+        raise DeviceError(f"unknown net keys {unknown}; the keys are {NET_KEYS}")
+    chosen.update(nets or {})
+
+    counts = {"A": fingers_per_side, "B": fingers_per_side}
+    try:
+        if order == "ABBA":
+            units = [pattern.interdigitated(counts, dummies)]
+        else:
+            units = pattern.common_centroid(counts, rows, dummies)
+    except pattern.PatternError as error:
+        raise DeviceError(f"no {order} pattern for {fingers_per_side} fingers per side: {error}") from error
+    unit_nets = {"A": (chosen["drain_a"], chosen["gate_a"], chosen["source"]),
+                 "B": (chosen["drain_b"], chosen["gate_b"], chosen["source"])}
+    group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"])
+    return devices.primitive(layout, group)
