@@ -131,7 +131,7 @@ def snap_up(value, grid=None):
 # LAYERS
 
 @functools.lru_cache(maxsize=None)
-def _layers(path):
+def read_layers(path):
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:
@@ -148,7 +148,7 @@ def _layers(path):
 
 
 def layers():
-    return _layers(str(layer_file()))
+    return read_layers(str(layer_file()))
 
 
 def layer_numbers(name, purpose="drawing"):

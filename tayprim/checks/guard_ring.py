@@ -3,10 +3,12 @@ import itertools
 import math
 import os
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
+
+from tayprim import pdk
 
 # SETTINGS
 GROUP_ATTRIBUTE = 1
@@ -17,7 +19,6 @@ CONTACT_REACH_UM = CONTACT_GAP_UM / 2
 SIDE_MIN_UM = 1.0
 NEARBY_UM = 10.0
 GDS_HEADER = b"\x00\x06\x00\x02"
-KIT_LAYER_FILE = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 BASE_LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -43,18 +44,10 @@ def kit_layers(pdk_root=None):
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
     if not root:
         raise CheckError("kit layer table not found ($PDK_ROOT is not set)")
-    path = os.path.join(root, *KIT_LAYER_FILE)
     try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
+        table = pdk.read_layers(str(pdk.layer_file(Path(root) / pdk.KIT)))
+    except pdk.PdkError as error:
         raise CheckError(f"kit layer table not readable ({error})") from error
-    table = {}
-    for node in tree.getroot().iter("properties"):
-        name = (node.findtext("name") or "").strip()
-        source = (node.findtext("source") or "").split("@")[0].strip()
-        layer, _, datatype = source.partition("/")
-        if name and layer.isdigit() and datatype.isdigit():
-            table[name] = (int(layer), int(datatype))
     needed = [f"{name}.drawing" for name in BASE_LAYERS + METALS + VIAS]
     needed += [f"{name}.text" for name in METALS]
     missing = [name for name in needed if name not in table]
