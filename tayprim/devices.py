@@ -8,6 +8,9 @@ from tayprim import guard, pdk, route
 
 KINDS = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
 FINGER_GRID = 10  # nm; the PCell drops contacts from fingers off this grid
+# The kit's PCell form stops L at 10 um (maxL), but its PCells draw longer gates that the kit's DRC
+# and signoff's LVS accept (an nmosHV of 1 um x 16 um passed both). Bias devices of cfc_ota need 20 um.
+LONGEST_GATE = 20.0  # um
 
 
 class DeviceError(ValueError):
@@ -72,7 +75,7 @@ def check_mos(kind, finger_width, length, fingers):
     if abs(length_nm - round(length_nm / grid_nm) * grid_nm) > 1e-6:
         raise DeviceError(f"length {length} um is off the {grid_nm:g} nm grid")
     minimum_length = _kit_length(kit_limit(kind, "minL"))
-    maximum_length = _kit_length(kit_limit(kind, "maxL"))
+    maximum_length = max(_kit_length(kit_limit(kind, "maxL")), LONGEST_GATE)
     if not minimum_length - 1e-9 <= length <= maximum_length + 1e-9:
         raise DeviceError(f"length {length} um is outside {minimum_length} to {maximum_length} um")
     maximum_fingers = int(kit_limit(kind, "maxNG"))

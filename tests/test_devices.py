@@ -80,6 +80,7 @@ def test_mos_reuses_its_cell():
     (("nmos", 0.29, 1.0, 1), "outside"),
     (("nmos", 10.01, 1.0, 1), "outside"),
     (("nmos", 1.0, 0.44, 1), "outside"),
+    (("pmos", 1.0, 20.005, 1), "outside"),
     (("pmos", 1.0, 0.402, 1), "grid"),
     (("nmos", 1.0, 1.0, 0), "fingers"),
     (("nmos", 1.0, 1.0, 1.5), "integer"),
@@ -94,3 +95,13 @@ def test_mos_accepts_the_limits():
     layout = pdk.new_layout()
     assert devices.mos(layout, "nmos", 0.3, 0.45, 1).active.height() == 300
     assert devices.mos(layout, "pmos", 0.31, 0.4, 2).active.height() == 310
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_draws_gates_longer_than_the_kit_form_allows(kind):
+    layout = pdk.new_layout()
+    assert devices._kit_length(devices.kit_limit(kind, "maxL")) < devices.LONGEST_GATE
+    device = devices.mos(layout, kind, 1.0, devices.LONGEST_GATE, 1)
+    poly = db.Region(device.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
+    gate = poly & db.Region(device.active)
+    assert gate.count() == 1 and gate.bbox().width() == pdk.to_dbu(devices.LONGEST_GATE)

@@ -1,0 +1,47 @@
+# tayprim
+
+tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and rings around them. It reads every design rule from the kit's sg13g2_tech.json (beside the SG13_dev PCell library) and every layer number from sg13g2.lyp, so no rule value is typed into the library.
+
+## Modules
+
+| Module | What it gives |
+|---|---|
+| pdk | the kit folder from `$PDK_ROOT`, the SG13_dev library, `rule(name)`, `layer(layout, name, purpose)` |
+| pattern | pure-Python placement: `interdigitated`, `common_centroid`, `centroid`, `ratio_counts` |
+| devices | `mos` (one PCell with its gate joined and contacted), `matched_group`, `primitive` |
+| guard | `ring`, a closed p+ or n+ tap ring with contacts all round |
+| diff_pair | a differential pair, ABBA or two-dimensional, dummies at both ends, at most 10 fingers a side |
+| mirror | a current mirror of any integer ratio, interdigitated or two-dimensional, with dummies |
+| route | wires, via stacks, and the row placer and channel router |
+| checks.guard_ring | the guard-ring check on a finished GDS |
+
+## Drawing
+
+- Every unit is one finger of nmosHV or pmosHV, placed the same way round (source left) so that every unit sees the same neighbours. A poly strap below the active area carries one contact and a Metal1 pad of at least 0.09 um2.
+- A group's units sit in rows in the order that `pattern` gives. Dummies have gate, source and drain on the ring's supply, which signoff's LVS drops as shorted dummies.
+- Metal2 buses run above each row for sources and drains and below it for gates, one bus per net. A net with buses in several rows is joined by a Metal3 strap at the right.
+- One ThickGateOx shape covers a group, and for PMOS one NWell.
+- `primitive` puts the group's instance into a cell of its own and draws the ring beside it, never inside the group instance. NMOS groups get a ptap ring at VSS and PMOS groups an ntap ring at VDD. The supply buses tie to the ring, and the ports are labelled on Metal2.
+- Each group instance carries its record as GDS property 1 on the instance, `tayprim_group <name> <ptap|ntap> <net>`, which the guard-ring check reads.
+
+## Routing
+
+`route.place_and_route` takes rows of primitives, bottom row first, each with Metal2 terminals by net.
+
+- A Metal3 stub rises from each block's terminal into the channel above its row.
+- Each net has one Metal4 track in each channel that it needs.
+- A net present in several channels joins them with one Metal5 trunk beside the rows.
+- The router checks every shape's spacing to other nets and to the blocks' own upper metal first, and refuses a collision rather than drawing it.
+
+## Guard-ring check
+
+`python -m tayprim.checks.guard_ring FILE.gds ...` prints one line per group and a last line `guard ring check: N groups, M failed`, and exits 0 only when M is 0 and N is at least 1. A group passes when all of these hold.
+
+| Condition | How it is judged |
+|---|---|
+| type | a ptap is Activ under pSD outside NWell, an ntap is Activ in NWell without pSD, and the ring is of the type that the record names |
+| closed | the merged tap of that type has a hole that holds the group's Activ and GatPoly; a slit of one 5 nm grid step opens it |
+| contacted | every straight side of 1 um or more has a Cont of its own, and no stretch of the ring's inner edge longer than 5 um is without one |
+| net | the ring's Metal1, followed through vias up to TopMetal2, reaches a pin text equal to the record's net and no other |
+
+A file that is missing or not GDS, a GDS with no group, a record that does not parse, or a missing kit layer table each fail with a line of their own.
