@@ -71,7 +71,9 @@ def test_port_check_misses_a_dropped_label(written, tmp_path):
 
 
 def test_input_pair_keeps_a_widened_finger_visible_to_lvs():
-    # R3: one finger 20% wider must move a side's merged width by 2% or more; LVS tolerates 1%
-    fingers = load_generator().INPUT_PAIR["fingers_per_side"]
-    assert fingers <= 10
-    assert 0.2 / fingers >= 0.02
+    # R3: the planted fault widens one input finger by 20%; signoff's LVS tolerates 1%
+    pair = load_generator().INPUT_PAIR
+    merged = pair["finger_width"] * pair["fingers_per_side"]
+    widened = merged - pair["finger_width"] + 1.2 * pair["finger_width"]
+    assert pair["fingers_per_side"] <= 10
+    assert widened / merged - 1 >= 0.02
