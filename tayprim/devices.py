@@ -223,7 +223,7 @@ def check_pattern(pattern, labels):
         raise DeviceError(f"devices {missing} have no unit in the pattern")
 
 
-def matched_group(layout, name, kind, finger_width, length, pattern, nets, supply):
+def matched_group(layout, name, kind, finger_width, length, pattern, nets, supply, gate_space=None):
     """Units of one finger in rows, every unit the same way round (source left).
 
     nets maps each label to (drain, gate, source); dummies have all three on supply.
@@ -249,6 +249,8 @@ def matched_group(layout, name, kind, finger_width, length, pattern, nets, suppl
 
     metal1, metal2 = pdk.layer(layout, "Metal1"), pdk.layer(layout, "Metal2")
     bus_width, bus_pitch = route.wire_width("Metal2"), route.track_pitch("Metal2")
+    # gate_space (um) parts gate buses wider than the rules ask, to cut their coupling
+    gate_pitch = bus_pitch if gate_space is None else max(bus_pitch, bus_width + pdk.snap_up(pdk.to_dbu(gate_space)))
     pad = route.via_pad("Metal1")
     gap = pdk.snap_up(max(pdk.rule_dbu("Act_b"), pdk.rule_dbu("Gat_b1")))
     pitch = unit.active.width() + gap
@@ -280,11 +282,11 @@ def matched_group(layout, name, kind, finger_width, length, pattern, nets, suppl
         row_strip_nets = {net for _, _, drain, _, source in units for net in (drain, source)}
         strip_nets = [net for net in strip_order if net in row_strip_nets]
 
-        lowest = gate_pad.bottom - bus_pitch // 2 - (len(gate_nets) - 1) * bus_pitch - bus_width // 2 \
+        lowest = gate_pad.bottom - bus_pitch // 2 - (len(gate_nets) - 1) * gate_pitch - bus_width // 2 \
             if gate_nets else gate_pad.bottom
         lowest = min(lowest, unit.cell.bbox().bottom)
         y = pdk.snap_up(cursor - lowest)
-        gate_y = {net: y + gate_pad.bottom - bus_pitch // 2 - index * bus_pitch for index, net in enumerate(gate_nets)}
+        gate_y = {net: y + gate_pad.bottom - bus_pitch // 2 - index * gate_pitch for index, net in enumerate(gate_nets)}
         strip_y = {net: y + unit.active.top + top_gap + bus_width // 2 + index * bus_pitch
                    for index, net in enumerate(strip_nets)}
 

@@ -5,6 +5,9 @@ from tayprim.devices import DeviceError
 MAX_FINGERS_PER_SIDE = 10
 ORDERS = ("ABBA", "2d")
 NET_KEYS = ("gate_a", "gate_b", "drain_a", "drain_b", "source", "supply")
+# The two gate buses run this far apart (um). At the rules' spacing their coupling over a 38 um
+# pair was 9 fF, which loads a high-impedance input such as VPK.
+GATE_BUS_SPACE = 2.0
 
 
 def default_nets(kind):
@@ -40,5 +43,6 @@ def diff_pair(layout, name, kind, finger_width, length, fingers_per_side, order=
         raise DeviceError(f"no {order} pattern for {fingers_per_side} fingers per side: {error}") from error
     unit_nets = {"A": (chosen["drain_a"], chosen["gate_a"], chosen["source"]),
                  "B": (chosen["drain_b"], chosen["gate_b"], chosen["source"])}
-    group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"])
+    group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"],
+                                  gate_space=GATE_BUS_SPACE)
     return devices.primitive(layout, group)

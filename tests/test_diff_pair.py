@@ -244,3 +244,11 @@ def test_router_keeps_clear_of_metal_already_in_the_top_cell():
     stubs = db.Region([box for _, box in routing.shapes["Metal3"]])
     assert stubs.separation_check(db.Region(blocker), pdk.rule_dbu("Mn_b")).is_empty()
     assert not stubs.interacting(db.Region(blocker)).count()
+
+
+def test_gate_buses_keep_their_space():
+    primitive = diff_pair.diff_pair(pdk.new_layout(), "pair", "pmos", 2.0, 1.0, 4, nets=PAIR_NETS)
+    first, second = (primitive.group.buses[net][0] for net in ("INP", "INN"))
+    gap = max(first.bottom, second.bottom) - min(first.top, second.top)
+    assert gap >= pdk.to_dbu(diff_pair.GATE_BUS_SPACE)
+    assert gap < pdk.to_dbu(diff_pair.GATE_BUS_SPACE) + pdk.rule_dbu("Mn_a")
