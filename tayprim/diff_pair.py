@@ -35,10 +35,7 @@ def diff_pair(layout, name, kind, finger_width, length, fingers_per_side, order=
 
     counts = {"A": fingers_per_side, "B": fingers_per_side}
     try:
-        if order == "ABBA":
-            units = [pattern.interdigitated(counts, dummies)]
-        else:
-            units = pattern.common_centroid(counts, rows, dummies)
+        units = pattern.common_centroid(counts, 1 if order == "ABBA" else rows, dummies)
     except pattern.PatternError as error:
         raise DeviceError(f"no {order} pattern for {fingers_per_side} fingers per side: {error}") from error
     unit_nets = {"A": (chosen["drain_a"], chosen["gate_a"], chosen["source"]),

@@ -34,10 +34,7 @@ def mirror(layout, name, kind, finger_width, length, ratio, pattern="interdigita
         raise DeviceError(f"unknown net keys {unknown}; the keys are {sorted(chosen)}")
     chosen.update(nets or {})
     try:
-        if pattern == "interdigitated":
-            units = [patterns.interdigitated(counts, dummies)]
-        else:
-            units = patterns.common_centroid(counts, rows, dummies)
+        units = patterns.common_centroid(counts, 1 if pattern == "interdigitated" else rows, dummies)
     except patterns.PatternError as error:
         raise DeviceError(f"no {pattern} pattern for ratio {ratio!r}: {error}") from error
     unit_nets = {label: (chosen[f"drain_{label.lower()}"], chosen["gate"], chosen["source"]) for label in counts}

@@ -126,10 +126,48 @@ Power-down and start-up, tran_*.cir. The OTA runs as a follower into CINT with I
 
 None of the rows above fails.
 
+## Layout
+
+layout/cfc_ota.py draws the cell with tayprim from a device table of its own, and LVS holds that table to the schematic. Every group sits in its own tap ring and carries its group record. Rows run from the bottom.
+
+| Row | Blocks |
+|---|---|
+| 0 | sink (4 rows of 6, common centroid, with dummies), bias_cascode |
+| 1 | switches_n, cascode_n, startup, bias_resistor (five rppd segments in series), load_cascode, switches_p |
+| 2 | input_pair (ABBA, 10 fingers a side, a dummy at each end), bias_p (2 rows, common centroid), load_mirror (2 rows) |
+| 3 | ibias_mirror (2 rows of 6) |
+
+- The cell is 136.5 um x 74.7 um, well over the plan's 60 um x 50 um. The 16 um and 20 um gates of the sinks and the IBIAS mirror set its width.
+- The kit's PCell form stops L at 10 um. Its PCells still draw the 16 um and 20 um gates, and the kit's DRC and signoff's LVS pass them.
+- ibias_mirror's seven units have no common centroid in two rows. A and B share one, and C sits half a pitch off.
+- The input pair's two gate buses run 2 um apart. At the rules' spacing they coupled INP to INN by 9.0 fF, and now by 1.7 fF. INP carries 8.9 fF of wiring in all, which adds to the 30 fF of the input device on the C2 net.
+
+Layout runs, each from a clean build on this machine.
+
+| Run | Result |
+|---|---|
+| `make gds` | 4.3 s to write build/gds/cfc_ota.gds |
+| `signoff run signoff/cfc_loop.toml --only drc,lvs,pex` | drc no violation, lvs 34 devices and 7 ports match, pex passes |
+| `python3 -m tayprim.checks.guard_ring build/gds/cfc_ota.gds` | 12 groups, 0 failed |
+
+The extracted netlist still works. We ran `benches/ota_design/make_decks.sh RUNDIR build/extracted/cfc_ota.spice` after `signoff extract signoff/cfc_loop.toml cfc_ota`, beside the schematic's run. The op_tt deck does not run on the extracted netlist, whose device names differ.
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| least gain over the nine vcm and vout points, dB | 86.5 | 86.5 |
+| Gm at vcm 0.842 V and vout 1.65 V, uS | 12.92 | 12.92 |
+| least gain at ss_hot and ff_cold, dB | 84.6 and 86.9 | 84.6 and 86.9 |
+| tran_en, OUT within 10 mV of 0.842 V after EN rises at 2 us | 8.3 us | 11.0 us |
+| tran_en, slew from 0.2 V to 0.7 V | 0.149 V/us | 0.149 V/us |
+| tran_zero and tran_stuck, final OUT and IDD | 0.842 V and 4.71 uA | 0.842 V and 4.71 uA |
+
+The slower start comes from the bias lines of the common-centroid sink, which carry 300 fF to 370 fF of wiring each.
+
 ## Not yet done
 
 - We have not run sf_hot or fs_cold, the 40-sample offset bench or supply voltages of 3.0 and 3.6 V. The offset row is left to the signoff bench ota_dc.
 - The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.79 (ss_hot) and 1.27 (ff_cold) times nominal, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. If loop_overshoot at ff_cold comes out tight, we would lower the tt Gm toward 12 uS by lengthening the generator resistor by one segment. Moving XMgen_ratio to 20 fingers would do the same.
 - The smallest saturation margins are on the sinks (0.22 V) and the load mirror (0.25 V) at tt. We have not checked them at the five corners at vout 2.3 V, beyond gain staying above 84 dB there.
 - A chip reference that keeps sinking IBIAS while EN is low draws its current through XMoff_ibias.
-- The rppd body is tied to VSS in the schematic. Signoff's LVS has not yet seen this cell, so whether it wants the body as VSS or as sub! is still open.
+- The rppd body is tied to VSS in the schematic. Signoff's LVS passes it, but it does not compare resistor bodies, so that pass says nothing about the body.
+- The cell is about three times the plan's area estimate. Folding the long-gate groups into more rows would narrow it. We have not tried that yet.
