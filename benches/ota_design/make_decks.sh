@@ -1,5 +1,4 @@
 #!/bin/sh
-# Write the OTA design decks into folder $1 and run them there, one ngspice thread each.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 # The schematic's netlist, or the one given second (signoff's extraction, for example).

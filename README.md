@@ -36,3 +36,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for planted faults |
 
 `make` writes netlists to build/netlist and layouts to build/gds. Nothing under build/ is committed.
+
+## Notes
+
+| Note | Subject |
+|---|---|
+| doc/tayprim.md | the library, its drawing and routing scheme, the guard-ring check |
+| doc/cfc_ota.md | the OTA's circuit, device table, layout and results |
+| doc/runs.md | CI and sign-off times |

@@ -113,7 +113,7 @@ DC gain and Gm, gain_*.cir. The gain is the least of the nine vcm and vout point
 | gain_tt_m40.cir | tt, -40 C, res_typ | 87.2 (0.64, 0.9) | 13.09 | |
 | gain_tt_125.cir | tt, 125 C, res_typ | 84.2 (0.64, 0.9) | 12.62 | |
 
-By hand, ID/(n UT) with n = 1.49 gives the simulated 12.99 uS at 0.501 uA. At tt the constant-gm bias moves Gm by +1.3% at -40 C and -2.3% at 125 C. The corner spread of -13% and +14% comes mostly from rppd moving by 10% (rsh_rppd 286 and 234 ohm against 260 ohm).
+ID/(n UT) gives the simulated 12.99 uS at 0.501 uA when n is 1.49. That n was fitted to this run, so it is no independent check; a hand figure for n from the model parameters belongs with the OTA benches (R8). At tt the constant-gm bias moves Gm by +1.3% at -40 C and -2.3% at 125 C. The corner spread of -13% and +14% comes mostly from rppd moving by 10% (rsh_rppd 286 and 234 ohm against 260 ohm).
 
 Power-down and start-up, tran_*.cir. The OTA runs as a follower into CINT with INP at 0.842 V.
 
