@@ -146,7 +146,7 @@ Layout runs, each from a clean build on this machine.
 
 | Run | Result |
 |---|---|
-| `make gds` | 4.3 s to write build/gds/cfc_ota.gds |
+| `make gds` | writes build/gds/cfc_ota.gds (its time is in doc/runs.md) |
 | `signoff run signoff/cfc_loop.toml --only drc,lvs,pex` | drc no violation, lvs 34 devices and 7 ports match, pex passes |
 | `python3 -m tayprim.checks.guard_ring build/gds/cfc_ota.gds` | 12 groups, 0 failed |
 
