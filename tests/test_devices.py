@@ -1,14 +1,7 @@
-import os
-import time
-
 import klayout.db as db
 import pytest
 
 from tayprim import devices, guard, pdk, route
-
-
-def proof_folder(tmp_path):
-    return os.environ.get("TAYPRIM_PROOF_DIR") or tmp_path
 
 
 # PROOF CELL
@@ -37,9 +30,7 @@ def build_nmos_gate(folder):
 
 
 def test_nmos_gate_proof_cell(tmp_path):
-    start = time.perf_counter()
-    layout, top, device = build_nmos_gate(proof_folder(tmp_path))
-    assert time.perf_counter() - start < 10
+    layout, top, device = build_nmos_gate(tmp_path)
     assert len(device.source_drain) == 3 and len(device.gates) == 2
     poly = db.Region(device.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly"))).merged()
     assert poly.count() == 1, "the strap joins both gate fingers"

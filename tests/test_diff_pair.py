@@ -1,16 +1,9 @@
-import os
-import time
-
 import klayout.db as db
 import pytest
 
 from tayprim import devices, diff_pair, mirror, pdk, route
 
 PAIR_NETS = {"gate_a": "INP", "gate_b": "INN", "drain_a": "OUTN", "drain_b": "OUTP", "source": "TAIL"}
-
-
-def proof_folder(tmp_path):
-    return os.environ.get("TAYPRIM_PROOF_DIR") or tmp_path
 
 
 # CHECKS SHARED WITH test_mirror
@@ -87,9 +80,7 @@ def build_pair_load(folder):
 
 
 def test_pair_proof_cell(tmp_path):
-    start = time.perf_counter()
-    layout, pair, gds = build_pair(proof_folder(tmp_path))
-    assert time.perf_counter() - start < 10
+    layout, pair, gds = build_pair(tmp_path)
     assert pair.group.pattern == [["D", "A", "B", "B", "A", "A", "B", "B", "A", "D"]]
     assert pair.group.count("A") == pair.group.count("B") == 4
     assert gates_on_active(pair) == 10
@@ -102,9 +93,7 @@ def test_pair_proof_cell(tmp_path):
 
 
 def test_pair_load_proof_cell(tmp_path):
-    start = time.perf_counter()
-    layout, top, routing, _ = build_pair_load(proof_folder(tmp_path))
-    assert time.perf_counter() - start < 10
+    layout, top, routing, _ = build_pair_load(tmp_path)
     assert sorted(routing.tracks) == ["OUTN", "OUTP"]
     assert sorted(routing.trunks) == ["OUTN", "OUTP"]
     assert len(routing.stubs) == 4

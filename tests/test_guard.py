@@ -1,13 +1,7 @@
-import os
-
 import klayout.db as db
 import pytest
 
 from tayprim import devices, guard, pdk, route
-
-
-def proof_folder(tmp_path):
-    return os.environ.get("TAYPRIM_PROOF_DIR") or tmp_path
 
 
 def region(cell, name):
@@ -34,7 +28,7 @@ def build_ring(folder, kind, net):
 
 @pytest.mark.parametrize("kind, net", [("ptap", "VSS"), ("ntap", "VDD")])
 def test_ring_proof_cells(tmp_path, kind, net):
-    layout, top, ring, inside = build_ring(proof_folder(tmp_path), kind, net)
+    layout, top, ring, inside = build_ring(tmp_path, kind, net)
     active = db.Region(top.shapes(pdk.layer(layout, "Activ"))).merged()
     assert active.count() == 1
     polygon = next(active.each())

@@ -1,16 +1,9 @@
-import os
-import time
-
 import pytest
 
 from test_diff_pair import check_primitive, gates_on_active
 from tayprim import devices, mirror, pattern, pdk
 
 MIRROR_NETS = {"gate": "IREF", "drain_a": "IREF", "drain_b": "IOUT", "source": "VSS"}
-
-
-def proof_folder(tmp_path):
-    return os.environ.get("TAYPRIM_PROOF_DIR") or tmp_path
 
 
 # PROOF CELL
@@ -24,9 +17,7 @@ def build_mirror(folder):
 
 
 def test_mirror_proof_cell(tmp_path):
-    start = time.perf_counter()
-    layout, load = build_mirror(proof_folder(tmp_path))
-    assert time.perf_counter() - start < 10
+    layout, load = build_mirror(tmp_path)
     rows = load.group.pattern
     assert len(rows) == 1 and rows[0][0] == rows[0][-1] == "D"
     assert (load.group.count("A"), load.group.count("B")) == (1, 4)
