@@ -73,13 +73,11 @@ Finger width is W total / ng. Matched devices in a group share finger width and 
 
 ## Netlist
 
-xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cfc_ota.sym and the schematic both carry the ports in the order VDD VSS INP INN OUT EN IBIAS. The netlist command, run from the repository root, is:
+xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cfc_ota.sym and the schematic both carry the ports in the order VDD VSS INP INN OUT EN IBIAS. `make netlists` writes build/netlist/cfc_ota.spice as `.subckt cfc_ota VDD VSS INP INN OUT EN IBIAS` with xschem's `-n -s -q -x` and xschem/xschemrc.
 
-```
-xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o build/netlist -N cfc_ota.spice xschem/cfc_ota.sch
-```
-
-It writes build/netlist/cfc_ota.spice as `.subckt cfc_ota VDD VSS INP INN OUT EN IBIAS`. Without `top_is_subckt` the .subckt line comes out commented. We ran it with HOME set to an empty temporary folder, where xschem creates its own ~/.xschem, and got the same netlist. xschem/xschemrc sets the PDK variable to ihp-sg13g2 before it sources the kit's rc, because the kit's rc reads PDK from the environment and the environment here may name another kit.
+- Without `set top_is_subckt 1` the .subckt line comes out commented.
+- xschem wants a .xschem folder under HOME, so the Makefile gives it a HOME of its own under build/. CI runs with an empty HOME.
+- xschem/xschemrc sets PDK to ihp-sg13g2 before it sources the kit's rc, which reads PDK from the environment. The environment here names another kit.
 
 ## Results
 
