@@ -5,8 +5,8 @@ from tayprim.devices import DeviceError
 MAX_FINGERS_PER_SIDE = 10
 ORDERS = ("ABBA", "2d")
 NET_KEYS = ("gate_a", "gate_b", "drain_a", "drain_b", "source", "supply")
-# The two gate buses run this far apart (um). At the rules' spacing their coupling over a 38 um
-# pair was 9 fF, which loads a high-impedance input such as VPK.
+# The two gate buses run this far apart (um). At the rules' spacing, cfc_ota's extraction gave
+# 9 fF between them over its 38 um pair, a load on a high-impedance input such as VPK.
 GATE_BUS_SPACE = 2.0
 
 

@@ -10,14 +10,14 @@ The OTA of cfc_loop compares VPK (INP) with VFC (INN) and integrates the differe
 - Start-up. XMstart_pullup mirrors 0.25 uA from IBIAS onto START. While the generator carries no current, START rises and XMstart_kick pulls BIAS_P down. Once running, XMstart_sense (0.5 uA capacity) holds START at 33 mV and the kick device leaks 5 fA. Start-up therefore needs the IBIAS reference to be present.
 - Power-down. EN_B comes from an HV inverter inside the cell. EN low pulls BIAS_P and IBIAS to VDD and BIAS_N, CASC_N and START to VSS, and XMoff_out holds OUT at VSS. While EN is low a reference that still sinks current draws it through XMoff_ibias.
 
-| Branch | uA at tt |
+| Branch | uA at tt, from op_tt.cir |
 |---|---|
 | tail and load (XMtail, XMload_a, XMload_b) | 1.97 |
 | constant-gm generator | 0.99 |
 | IBIAS diode, CASC_N branch and start-up pull-up | 1.75 |
 | total IDD | 4.71 |
 
-Input capacitance (cgg of one input device at the tt operating point) is 30 fF. Each input device is 30 um x 0.7 um, or 21 um2 in 10 fingers.
+Input capacitance (cgg of one input device at the tt operating point, from op_tt.cir) is 30 fF. Each input device is 30 um x 0.7 um, or 21 um2 in 10 fingers.
 
 ## Device table
 
@@ -138,7 +138,7 @@ layout/cfc_ota.py draws the cell with tayprim from a device table of its own, an
 - The cell is 136.5 um x 74.7 um, well over the plan's 60 um x 50 um. The 16 um and 20 um gates of the sinks and the IBIAS mirror set its width.
 - The kit's PCell form stops L at 10 um. Its PCells still draw the 16 um and 20 um gates, and the kit's DRC and signoff's LVS pass them.
 - ibias_mirror's seven units have no common centroid in two rows. A and B share one, and C sits half a pitch off.
-- The input pair's two gate buses run 2 um apart. At the rules' spacing they coupled INP to INN by 9.0 fF, and now by 1.7 fF. INP carries 8.9 fF of wiring in all, which adds to the 30 fF of the input device on the C2 net.
+- The input pair's two gate buses run 2 um apart. In `signoff extract signoff/cfc_loop.toml cfc_ota` they coupled INP to INN by 9.0 fF at the rules' spacing, and now by 1.7 fF. INP carries 8.9 fF of wiring in all in that extraction, which adds to the 30 fF of the input device on the C2 net.
 
 Layout runs, each from a clean build on this machine.
 
@@ -159,7 +159,7 @@ The extracted netlist still works. We ran `benches/ota_design/make_decks.sh RUND
 | tran_en, slew from 0.2 V to 0.7 V | 0.149 V/us | 0.149 V/us |
 | tran_zero and tran_stuck, final OUT and IDD | 0.842 V and 4.71 uA | 0.842 V and 4.71 uA |
 
-The slower start comes from the bias lines of the common-centroid sink, which carry 300 fF to 370 fF of wiring each.
+The slower start comes from the bias lines of the common-centroid sink, which carry 300 fF to 370 fF of wiring each in the same extraction.
 
 ## Not yet done
 
