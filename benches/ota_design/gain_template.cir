@@ -6,10 +6,10 @@
 .temp TEMPVAL
 vdd vdd 0 3.3
 ven en 0 3.3
-* gain: output servoed to vout, the LC pair opens the loop above 1 uHz
+* gain: output servoed to vout, the 1e18 H choke opens the loop at 1 mHz and loads OUT by 6e15 ohm
 ibias1 ibias1 0 {ibias}
 vinp inp 0 {vcm} ac 1
-lfb out fbf 1e12
+lfb out fbf 1e18
 cfb fbf 0 1
 einn inn 0 vol='vcm + v(fbf) - vout'
 cint out 0 10p

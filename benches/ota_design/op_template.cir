@@ -7,7 +7,7 @@ vdd vdd 0 3.3
 ven en 0 3.3
 ibias ibias 0 1u
 vinp inp 0 {vcm}
-lfb out fbf 1e12
+lfb out fbf 1e18
 cfb fbf 0 1
 einn inn 0 vol='vcm + v(fbf) - vout'
 cint out 0 10p
