@@ -18,7 +18,7 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS")
 # Lengths in um. Each device is (letter, units, (drain, gate, source)), one finger per unit.
 
 # R3 of the design review: one input finger 20% wider must move its side's merged width by 2% or more
-INPUT_PAIR = {"finger_width": 3.0, "length": 0.7, "fingers_per_side": 10}
+INPUT_PAIR = {"finger_width": 2.0, "length": 0.7, "fingers_per_side": 10}
 INPUT_NETS = {"gate_a": "INP", "gate_b": "INN", "drain_a": "FOLD_A", "drain_b": "FOLD_B", "source": "TAIL",
               "supply": "VDD"}
 

@@ -382,7 +382,7 @@ N 980 0 1020 0 {lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l_1020_0 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 180 0 0 {name=Minput_a
 l=0.7u
-w=30u
+w=20u
 ng=10
 m=1
 model=sg13_hv_pmos
@@ -398,7 +398,7 @@ N 980 180 1020 180 {lab=VDD}
 C {lab_pin.sym} 1020 180 0 1 {name=l_1020_180 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 360 0 0 {name=Minput_b
 l=0.7u
-w=30u
+w=20u
 ng=10
 m=1
 model=sg13_hv_pmos
