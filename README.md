@@ -8,7 +8,7 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 
 | Cell | What | State |
 |---|---|---|
-| cfc_ota | folded-cascode OTA with constant-gm bias, PMOS input pair | drawn, benches to come |
+| cfc_ota | folded-cascode OTA with constant-gm bias, PMOS input pair | drawn; ota_offset, ota_gain and our ota_gm row met on the extracted cell |
 | fvc_caps, cint, fvc, trim_dac, cfc_loop | the rest of the block | on signoff/pending |
 
 ## Set-up
@@ -31,9 +31,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tayprim/ | the library |
 | layout/ | one generator script per cell |
 | xschem/ | schematics, symbols, xschemrc |
+| benches/ | ngspice decks that signoff runs, and benches/ota_design, the OTA's design decks |
 | signoff/ | cfc_loop.toml, the locked limits, pending |
 | doc/ | design notes and run records |
-| tests/ | pytest; tests/cases for inputs we write, tests/faults for planted faults |
+| tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
 
 `make` writes netlists to build/netlist and layouts to build/gds. Nothing under build/ is committed.
 
@@ -42,5 +43,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | Note | Subject |
 |---|---|
 | doc/tayprim.md | the library, its drawing and routing scheme, the guard-ring check |
-| doc/cfc_ota.md | the OTA's circuit, device table, layout and results |
-| doc/runs.md | CI and sign-off times |
+| doc/cfc_ota.md | the OTA's circuit, device table, benches, cross-checks, layout and results |
+| doc/design_review.rst | the plan's review findings and what covers each one here |
+| doc/runs.md | CI, sign-off and bench times |

@@ -2,6 +2,17 @@
 
 The OTA of cfc_loop compares VPK (INP) with VFC (INN) and integrates the difference onto CINT through OUT. It is a folded cascode with a PMOS input pair in weak inversion, NMOS folding sinks, NMOS cascodes and a cascoded PMOS mirror load. OUT rises when INP rises above INN.
 
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V |
+| INP | input | VPK, the non-inverting input |
+| INN | input | VFC |
+| OUT | output | VCNTL, into CINT |
+| EN | input | high runs the OTA, low powers it down and holds OUT at VSS |
+| IBIAS | input | the chip's reference sinks 1 uA out of this pin to VSS. XMibias_diode, a PMOS diode to VDD inside, receives it |
+
 ## Design
 
 - The tail (XMtail, 1.0 uA) and the folding sinks (0.98 uA each) are mirrored from a constant-gm generator. XMgen_diode and XMgen_ratio (1:4) run in weak inversion with 93 kohm of rppd (XRgen_1 to XRgen_5) in the source of XMgen_ratio, so each branch carries n UT ln 4 / R, about 0.5 uA, and gm follows 1/R.
@@ -17,7 +28,7 @@ The OTA of cfc_loop compares VPK (INP) with VFC (INN) and integrates the differe
 | IBIAS diode, CASC_N branch and start-up pull-up | 1.75 |
 | total IDD | 4.71 |
 
-Input capacitance (cgg of one input device at the tt operating point, from op_tt.cir) is 30 fF. Each input device is 30 um x 0.7 um, or 21 um2 in 10 fingers.
+Each input device is 20 um x 0.7 um, or 14 um2 in 10 fingers. Its cgg at the tt operating point is 21.8 fF (op_tt.cir), and the extraction adds 7.8 fF of wiring on INP (see Layout), so the OTA puts about 30 fF on the C2 net.
 
 ## Device table
 
@@ -49,8 +60,8 @@ Finger width is W total / ng. Matched devices in a group share finger width and 
 | XMibias_ncasc | sg13_hv_pmos | 2u | 20u | 2 | CASC_N | IBIAS | VDD | VDD | ibias_mirror |
 | XMbias_ncasc | sg13_hv_nmos | 0.5u | 16u | 1 | CASC_N | CASC_N | VSS | VSS | bias_cascode |
 | XMtail | sg13_hv_pmos | 32u | 2u | 8 | TAIL | BIAS_P | VDD | VDD | bias_p |
-| XMinput_a | sg13_hv_pmos | 30u | 0.7u | 10 | FOLD_A | INP | TAIL | VDD | input_pair |
-| XMinput_b | sg13_hv_pmos | 30u | 0.7u | 10 | FOLD_B | INN | TAIL | VDD | input_pair |
+| XMinput_a | sg13_hv_pmos | 20u | 0.7u | 10 | FOLD_A | INP | TAIL | VDD | input_pair |
+| XMinput_b | sg13_hv_pmos | 20u | 0.7u | 10 | FOLD_B | INN | TAIL | VDD | input_pair |
 | XMsink_a | sg13_hv_nmos | 4u | 16u | 4 | FOLD_A | BIAS_N | VSS | VSS | sink |
 | XMsink_b | sg13_hv_nmos | 4u | 16u | 4 | FOLD_B | BIAS_N | VSS | VSS | sink |
 | XMload_a | sg13_hv_pmos | 8u | 4u | 4 | LOAD_A | LOAD_GATE | VDD | VDD | load_mirror |
@@ -62,7 +73,7 @@ Finger width is W total / ng. Matched devices in a group share finger width and 
 
 | Group | Finger | Ratios |
 |---|---|---|
-| input_pair | 3 um x 0.7 um | 10 : 10 |
+| input_pair | 2 um x 0.7 um | 10 : 10 |
 | sink | 1 um x 16 um | sinks 4 : 4, generator 2 : 2, XMstart_sense 4 |
 | cascode_n | 2 um x 1 um | 2 : 2 |
 | load_mirror | 2 um x 4 um | 4 : 4 |
@@ -79,18 +90,105 @@ xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cf
 - xschem wants a .xschem folder under HOME, so the Makefile gives it a HOME of its own under build/. CI runs with an empty HOME.
 - xschem/xschemrc sets PDK to ihp-sg13g2 before it sources the kit's rc, which reads PDK from the environment. The environment here names another kit.
 
-## Results
+## Sign-off benches
 
-Everything below comes from `benches/ota_design/make_decks.sh RUNDIR`, run after netlisting. The script writes each deck into RUNDIR and runs it with ngspice 45, one thread, PDK=ihp-sg13g2 and the kit's .spiceinit. The corners are `.lib cornerMOShv.lib mos_tt|mos_ss|mos_ff` and `.lib cornerRES.lib res_typ|res_wcs|res_bcs`. The gain decks hold OUT at vout with a servo on INN through a 1e12 H / 1 F pair, and read gain from v(OUT)/v(INP) at 1 mHz with CINT = 10 pF on OUT. Gm comes from a second instance whose OUT is held by a voltage source at vout, with INN = INP = vcm.
+`signoff run signoff/cfc_loop.toml` runs two benches on the extracted cell at the five corners of the specification, with IBIAS drawn out of the pin by a current source of 1 uA times ibias_scale.
+
+| Bench | Set-up | Prints |
+|---|---|---|
+| benches/ota_dc.sp | unity-gain follower, INP at 0.842 V, CINT on OUT | offset_mv = v(OUT) - v(INP), and idd_ua |
+| benches/ota_ac.sp | OUT held at vout by a servo on INN through a 1e18 H choke, gain read at 1 mHz. A second instance with OUT held by a source at vout, INP = INN = vcm | gain_db, gm_us (current into the held OUT per volt at INP), out_v |
+
+- ota_dc has no seed of its own. signoff draws the 40 mismatch samples with its fixed seeds and the kit's mismatch libraries.
+- Both decks start the operating point from guesses taken at tt. Without them it took over 1000 Newton iterations of gmin stepping. With the guesses and ngspice's default tolerance it stopped 0.05 mV short in offset and 0.2% in Gm, so both decks set reltol to 1e-5.
+- Our own row ota_gm holds Gm at 12 to 14 uS at tt, the plan's range for the loop (R1).
+- tests/test_benches.py runs both decks on stand-ins of known offset (+2 and -2 mV), gain (80 and 140 dB) and Gm (10 uS). They read back within 0.001 mV, 0.05 dB and 0.1%, and a stand-in under another name gives no figure.
+
+Results of the sign-off run at commit 0db0121. Gain is the least of the nine vcm and vout points, Gm is at vcm 0.842 V and vout 1.65 V, and the offset is over signoff's 40 fixed-seed samples.
+
+| Corner | Least gain dB (vcm, vout) | Gm uS | Offset sigma mV | Offset mean mV |
+|---|---|---|---|---|
+| tt | 86.3 (0.64, 0.9) | 12.36 | 1.41 | -0.11 |
+| ss_hot | 84.4 (0.64, 0.9) | 10.83 | 1.43 | -0.11 |
+| ff_cold | 86.7 (0.64, 0.9) | 14.06 | 1.40 | -0.11 |
+| sf_hot | 83.9 (0.64, 0.9) | 12.14 | 1.43 | -0.10 |
+| fs_cold | 87.1 (0.64, 0.9) | 12.43 | 1.40 | -0.12 |
+
+ota_gain (at least 60 dB) and ota_offset (sigma at most 3 mV) are met at all five corners, and ota_gm at tt.
+
+The 40 fixed seeds happen to fall low. Run with 300 samples (`signoff sim signoff/cfc_loop.toml ota_dc --corner tt --samples 300`, extracted) the same cell gives a sigma of 1.98 mV and a mean of 0.15 mV. We design to that figure, not to the 40-sample one.
+
+## Sizing the input pair
+
+The pair's gate capacitance loads C2 (R1), so we made it the least that the offset row allows. We ran ota_dc with 300 samples at tt on the schematic netlist, with only the input devices' W changed and L kept at 0.7 um. Gm and cgg come from op_tt.cir on the same netlists.
+
+| W per side | W x L um2 | Offset sigma mV | gm of one input device uS | cgg fF |
+|---|---|---|---|---|
+| 30 um | 21.0 | 1.69 | 12.99 | 30.2 |
+| 20 um | 14.0 | 1.96 | 12.42 | 21.8 |
+| 15 um | 10.5 | 2.20 | 11.94 | 17.5 |
+| 12 um | 8.4 | 2.42 | 11.52 | 14.7 |
+
+- A 40-sample sigma spreads by about 11% of the true one (1/sqrt(78)). For the signed-off figure to stay under 3 mV at two such spreads, the true sigma must stay under 2.45 mV.
+- 15 um would still meet that, at 2.20 mV, but its Gm falls to 11.9 uS, below the 12 to 14 uS that the loop needs, since a smaller pair runs nearer moderate inversion.
+- We took 20 um, ten fingers of 2 um. Against the 30 um pair it takes 8.4 fF off the C2 net and costs 0.27 mV of sigma.
+- Sigma squared fits 0.89 mV2 + 41.5 mV2 um2 / (W L) over the four points, by least squares, within 0.002 mV at each. The second term is 2 x (4.56 mV um)2, near the kit's 4.5 mV um for each device.
+
+## Cross-checks
+
+**Gm against ID/(n UT) (R8).** XMinput_a at tt from op_tt.cir: ID = 0.501 uA, source (TAIL) at 1.943 V with the body at VDD, so VSB = 1.357 V.
+
+| Step | Value |
+|---|---|
+| Cox = 3.9 e0 / TOXO, TOXO = 6.945 nm from the kit's hv PMOS model | 4.97 fF/um2 |
+| gamma = sqrt(2 q e_si NSUBO) / Cox, NSUBO = 4.23e23 m-3 | 0.753 V^0.5 |
+| phiF = UT ln(NSUBO / ni), ni = 1e10 cm-3, UT = 25.86 mV | 0.454 V |
+| n = 1 + gamma / (2 sqrt(2 phiF + VSB)) | 1.250 |
+| ID / (n UT), the weak-inversion limit | 15.5 uS |
+| inversion coefficient ID / (2 n UO Cox (W/L) UT2), UO = 0.0184 m2/Vs, W/L = 20/0.7 | 0.114 |
+| gm = ID / (n UT) x 2 / (1 + sqrt(1 + 4 IC)) | 14.0 uS |
+| simulated gm of XMinput_a, and Gm at OUT from gain_tt.cir | 12.42 and 12.36 uS |
+
+The hand figure is 13% high. The hand n leaves out the pocket implant (NPCK is 1.9 times NSUBO), which raises the body factor of a 0.7 um device. With n from the listing's own gmb/gm (1.33) the same steps give 13.3 uS, 7% high. Gm at OUT is 0.5% under the device's gm, the share of the signal current lost in the folding node.
+
+**Gain against Gm Rout.** From the op_tt.cir listing at vcm 0.842 V and vout 1.65 V, with gm, gmb and gds of each device on the OUT side.
+
+| Step | Value |
+|---|---|
+| folding node: 1 / (gds of XMsink_b + gds of XMinput_b) = 1 / (18.88 + 50.31 nS) | 14.45 Mohm |
+| looking down: ro + (1 + (gm + gmb) ro) x 14.45 Mohm, XMcasc_n_b with gm + gmb = 14.24 uS and ro = 11.10 Mohm | 2310 Mohm |
+| looking up: ro + (1 + (gm + gmb) ro) x ro of XMload_b (224.4 Mohm), XMload_casc_b with gm + gmb = 10.91 uS and ro = 102.1 Mohm | 250 Gohm |
+| Rout, both in parallel | 2289 Mohm |
+| Gm Rout with Gm = 12.36 uS, in dB | 89.03 |
+| simulated gain at the same point, gain_tt.cir | 89.03 |
+
+The NMOS side sets the output resistance. The PMOS side is about a hundred times higher, from the load mirror's 224 Mohm and the PMOS cascode's intrinsic gain of 1100 against the NMOS cascode's 160.
+
+**Offset sigma against Pelgrom.** The kit's mismatch library gives each device a threshold sigma of A / sqrt(W L) with A = 4.5 mV um (hv PMOS) and 7 mV um (hv NMOS), a current-factor sigma of 0.004 and 0.005 over sqrt(W L), and 3 nm of L. A pair's difference has sqrt(2) times each. Referred to the input by the devices' gm ratios from op_tt.cir:
+
+| Source | Input-referred sigma mV |
+|---|---|
+| input pair, threshold, 14 um2 | 1.70 |
+| sinks, threshold, 64 um2, times gm 5.98 / 12.42 | 0.60 |
+| load mirror, threshold, 32 um2, times gm 5.87 / 12.42 | 0.53 |
+| input pair, 3 nm of L on 0.7 um, times ID/gm = 40 mV | 0.24 |
+| current factors of pair, sinks and load | 0.06, 0.07, 0.04 |
+| root sum of squares | 1.90 |
+
+The 300-sample runs give 1.96 mV on the schematic and 1.98 mV extracted, 3% and 4% above the estimate. The cascodes and the tail add little, since their mismatch moves both sides together or is divided by the cascode gain.
+
+## Design decks
+
+The tables below come from `benches/ota_design/make_decks.sh RUNDIR`, run at commit 0db0121 after netlisting. The script writes each deck into RUNDIR and runs it with ngspice 45, one thread, PDK=ihp-sg13g2 and the kit's .spiceinit. The corners are `.lib cornerMOShv.lib mos_tt|mos_ss|mos_ff` and `.lib cornerRES.lib res_typ|res_wcs|res_bcs`. The gain decks hold OUT at vout as ota_ac does, and read gain from v(OUT)/v(INP) at 1 mHz with CINT = 10 pF on OUT. Gm comes from a second instance whose OUT is held by a voltage source at vout, with INN = INP = vcm.
 
 Operating point, op_tt.cir (tt, 27 C, IBIAS 1 uA, vcm 0.842 V, vout 1.65 V). The margin is vds minus vdsat from the model.
 
 | Device | ID uA | vds V | vdsat V | margin V | gm uS |
 |---|---|---|---|---|---|
-| XMinput_a, XMinput_b | 0.501 | 1.44 | 0.104 | 1.33 | 12.99 |
-| XMtail | 1.002 | 1.37 | 0.114 | 1.26 | 18.2 |
+| XMinput_a, XMinput_b | 0.501 | 1.45 | 0.106 | 1.34 | 12.42 |
+| XMtail | 1.002 | 1.36 | 0.114 | 1.24 | 18.2 |
 | XMsink_a, XMsink_b | 0.983 | 0.49 | 0.273 | 0.22 | 5.98 |
-| XMcasc_n_a / XMcasc_n_b | 0.482 | 2.05 / 1.16 | 0.111 | 1.94 / 1.05 | 11.6 |
+| XMcasc_n_a / XMcasc_n_b | 0.482 | 2.05 / 1.16 | 0.111 | 1.94 / 1.05 | 11.6 / 11.5 |
 | XMload_a, XMload_b | 0.482 | 0.39 | 0.139 | 0.25 | 5.87 |
 | XMload_casc_a / XMload_casc_b | 0.482 | 0.37 / 1.26 | 0.124 | 0.24 / 1.14 | 7.67 |
 | XMgen_diode / XMgen_ratio | 0.499 / 0.494 | 0.66 / 2.36 | 0.114 / 0.105 | 0.55 / 2.26 | 9.05 / 11.3 |
@@ -101,25 +199,25 @@ Operating point, op_tt.cir (tt, 27 C, IBIAS 1 uA, vcm 0.842 V, vout 1.65 V). The
 
 Every bias and signal device is saturated. XMstart_sense is in triode on purpose, since it holds START low. The switches are off and each leaks under 1 pA.
 
-DC gain and Gm, gain_*.cir. The gain is the least of the nine vcm and vout points, and Gm is read at vcm 0.842 V and vout 1.65 V.
+DC gain and Gm, gain_*.cir, on the schematic. The gain is the least of the nine vcm and vout points, and Gm is read at vcm 0.842 V and vout 1.65 V.
 
 | Deck | Corner | Least gain dB (at vcm, vout) | Gm uS | Gm over vcm 0.64 to 1.34 V |
 |---|---|---|---|---|
-| gain_tt.cir | tt, 27 C, res_typ, IBIAS 1 uA | 86.5 (0.64, 0.9) | 12.92 | 12.73 to 12.99 |
-| gain_ss_hot.cir | ss, 125 C, res_wcs, IBIAS 0.95 uA | 84.6 (0.64, 0.9) | 11.29 | 11.09 to 11.35 |
-| gain_ff_cold.cir | ff, -40 C, res_bcs, IBIAS 1.05 uA | 86.9 (0.64, 0.9) | 14.79 | 14.60 to 14.85 |
-| gain_tt_m40.cir | tt, -40 C, res_typ | 87.2 (0.64, 0.9) | 13.09 | |
-| gain_tt_125.cir | tt, 125 C, res_typ | 84.2 (0.64, 0.9) | 12.62 | |
+| gain_tt.cir | tt, 27 C, res_typ, IBIAS 1 uA | 86.3 (0.64, 0.9) | 12.36 | 12.19 to 12.41 |
+| gain_ss_hot.cir | ss, 125 C, res_wcs, IBIAS 0.95 uA | 84.4 (0.64, 0.9) | 10.83 | 10.66 to 10.89 |
+| gain_ff_cold.cir | ff, -40 C, res_bcs, IBIAS 1.05 uA | 86.7 (0.64, 0.9) | 14.06 | 13.91 to 14.11 |
+| gain_tt_m40.cir | tt, -40 C, res_typ | 87.0 (0.64, 0.9) | 12.48 | |
+| gain_tt_125.cir | tt, 125 C, res_typ | 84.0 (0.64, 0.9) | 12.08 | |
 
-ID/(n UT) gives the simulated 12.99 uS at 0.501 uA when n is 1.49. That n was fitted to this run, so it is no independent check; a hand figure for n from the model parameters belongs with the OTA benches (R8). At tt the constant-gm bias moves Gm by +1.3% at -40 C and -2.3% at 125 C. The corner spread of -13% and +14% comes mostly from rppd moving by 10% (rsh_rppd 286 and 234 ohm against 260 ohm).
+At tt the constant-gm bias moves Gm by +1.0% at -40 C and -2.2% at 125 C. The corner spread of -12% and +14% comes mostly from rppd moving by 10% (rsh_rppd 286 and 234 ohm against 260 ohm).
 
 Power-down and start-up, tran_*.cir. The OTA runs as a follower into CINT with INP at 0.842 V.
 
 | Deck | Case | Result |
 |---|---|---|
 | tran_en.cir | EN low for 2 us | OUT 2.5 nV. IDD 1.000013 uA, of which 1.000 uA is the bench's IBIAS source drawn through XMoff_ibias, so the cell's own current is about 13 pA |
-| tran_en.cir | EN rises at 2 us | BIAS_P within 10 mV of its final value by 3.4 us and BIAS_N by 4.0 us. Slew from 0.2 V to 0.7 V is 0.149 V/us. OUT within 10 mV of 0.842 V at 8.3 us, and IDD is then 4.71 uA |
-| tran_zero.cir | all nodes at 0 V, VDD, EN and IBIAS ramped together over 5 us | BIAS_P settles by 5.0 us, and OUT reaches 0.832 V at 9.8 us and ends at 0.842 V |
+| tran_en.cir | EN rises at 2 us | BIAS_P within 10 mV of its final value by 3.4 us and BIAS_N by 3.9 us. Slew from 0.2 V to 0.7 V is 0.149 V/us. OUT reaches 0.832 V at 8.4 us, and IDD is then 4.71 uA |
+| tran_zero.cir | all nodes at 0 V, VDD, EN and IBIAS ramped together over 5 us | BIAS_P settles by 5.0 us, and OUT reaches 0.832 V at 9.9 us and ends at 0.842 V |
 | tran_stuck.cir | BIAS_P at VDD and BIAS_N at VSS at t = 0 with EN high (the generator's zero-current state) | the start-up kicks and BIAS_P settles by 1.3 us, ending at the same operating point as the other two cases |
 
 None of the rows above fails.
@@ -138,33 +236,37 @@ layout/cfc_ota.py draws the cell with tayprim from a device table of its own, an
 - The cell is 136.5 um x 74.7 um, well over the plan's 60 um x 50 um. The 16 um and 20 um gates of the sinks and the IBIAS mirror set its width.
 - The kit's PCell form stops L at 10 um. Its PCells still draw the 16 um and 20 um gates, and the kit's DRC and signoff's LVS pass them.
 - ibias_mirror's seven units have no common centroid in two rows. A and B share one, and C sits half a pitch off.
-- The input pair's two gate buses run 2 um apart. In `signoff extract signoff/cfc_loop.toml cfc_ota` they coupled INP to INN by 9.0 fF at the rules' spacing, and now by 1.7 fF. INP carries 8.9 fF of wiring in all in that extraction, which adds to the 30 fF of the input device on the C2 net.
+- The input pair's two gate buses run 2 um apart. In `signoff extract signoff/cfc_loop.toml cfc_ota` at commit 0db0121 they couple INP to INN by 1.7 fF (9.0 fF at the rules' spacing in an earlier trial). INP carries 7.8 fF of wiring in all, which adds to the 21.8 fF of the input device on the C2 net.
 
-Layout runs, each from a clean build on this machine.
+Layout runs at commit 0db0121, each from a clean build on this machine.
 
 | Run | Result |
 |---|---|
 | `make gds` | writes build/gds/cfc_ota.gds (its time is in doc/runs.md) |
-| `signoff run signoff/cfc_loop.toml --only drc,lvs,pex` | drc no violation, lvs 34 devices and 7 ports match, pex passes |
-| `python3 -m tayprim.checks.guard_ring build/gds/cfc_ota.gds` | 12 groups, 0 failed |
+| `signoff run signoff/cfc_loop.toml` | drc no violation, lvs 34 devices and 7 ports match, pex passes, both faults caught |
+| `make guard` | 12 groups, 0 failed |
 
-The extracted netlist still works. We ran `benches/ota_design/make_decks.sh RUNDIR build/extracted/cfc_ota.spice` after `signoff extract signoff/cfc_loop.toml cfc_ota`, beside the schematic's run. The op_tt deck does not run on the extracted netlist, whose device names differ.
+The extracted netlist works as the schematic does. We ran `benches/ota_design/make_decks.sh RUNDIR build/extracted/cfc_ota.spice` after `signoff extract signoff/cfc_loop.toml cfc_ota`, beside the schematic's run, both at commit 0db0121. The op_tt deck does not run on the extracted netlist, whose device names differ.
 
 | Figure at tt | Schematic | Extracted |
 |---|---|---|
-| least gain over the nine vcm and vout points, dB | 86.5 | 86.5 |
-| Gm at vcm 0.842 V and vout 1.65 V, uS | 12.92 | 12.92 |
-| least gain at ss_hot and ff_cold, dB | 84.6 and 86.9 | 84.6 and 86.9 |
-| tran_en, OUT within 10 mV of 0.842 V after EN rises at 2 us | 8.3 us | 11.0 us |
-| tran_en, slew from 0.2 V to 0.7 V | 0.149 V/us | 0.149 V/us |
+| least gain over the nine vcm and vout points, dB | 86.3 | 86.3 |
+| Gm at vcm 0.842 V and vout 1.65 V, uS | 12.36 | 12.36 |
+| least gain at ss_hot and ff_cold, dB | 84.4 and 86.7 | 84.4 and 86.7 |
+| tran_en, BIAS_P within 10 mV after EN rises at 2 us | 3.4 us | 7.5 us |
+| tran_en, OUT reaches 0.832 V | 8.4 us | 10.9 us |
+| tran_en, slew from 0.2 V to 0.7 V | 0.149 V/us | 0.155 V/us |
+| tran_zero, OUT reaches 0.832 V | 9.9 us | 9.3 us |
+| tran_stuck, OUT reaches 0.832 V | 3.5 us | 6.0 us |
 | tran_zero and tran_stuck, final OUT and IDD | 0.842 V and 4.71 uA | 0.842 V and 4.71 uA |
 
-The slower start comes from the bias lines of the common-centroid sink, which carry 300 fF to 370 fF of wiring each in the same extraction.
+The slower bias start comes from the wiring on the bias lines, 359 fF on BIAS_N and 296 fF on BIAS_P in the same extraction, most of it in the common-centroid sink. In tran_zero the supply ramps over 5 us, which hides it.
 
 ## Not yet done
 
-- We have not run sf_hot or fs_cold, the 40-sample offset bench or supply voltages of 3.0 and 3.6 V. The offset row is left to the signoff bench ota_dc.
-- The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.79 (ss_hot) and 1.27 (ff_cold) times nominal, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. If loop_overshoot at ff_cold comes out tight, we would lower the tt Gm toward 12 uS by lengthening the generator resistor by one segment. Moving XMgen_ratio to 20 fingers would do the same.
+- Supply voltages of 3.0 and 3.6 V are not run yet. The sign-off benches hold 3.3 V, as the specification does.
+- The transient decks run at tt only.
+- The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.80 (ss_hot) and 1.26 (ff_cold) times nominal in the sign-off run above, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. If loop_overshoot at ff_cold comes out tight, we would lower the tt Gm toward 12 uS by lengthening the generator resistor by one segment. Moving XMgen_ratio to 20 fingers would do the same.
 - The smallest saturation margins are on the sinks (0.22 V) and the load mirror (0.25 V) at tt. We have not checked them at the five corners at vout 2.3 V, beyond gain staying above 84 dB there.
 - A chip reference that keeps sinking IBIAS while EN is low draws its current through XMoff_ibias.
 - The rppd body is tied to VSS in the schematic. Signoff's LVS passes it, but it does not compare resistor bodies, so that pass says nothing about the body.
