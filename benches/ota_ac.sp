@@ -19,12 +19,12 @@ vinn_gm inn_gm 0 {vcm}
 vhold out_gm 0 {vout}
 xgm vdd 0 inp_gm inn_gm out_gm en ibias_gm cfc_ota
 * STARTING GUESSES
-* Taken from the tt operating point. Without them the operating point
-* takes over 1000 Newton iterations of gmin stepping, and with them 14.
-.nodeset v(xgain.tail)={vcm+1.1} v(xgain.fold_a)=0.49 v(xgain.fold_b)=0.49 v(xgain.load_a)=2.91
+* Taken from the tt operating point. At tt the operating point takes 1281 Newton
+* iterations of gmin stepping without them and 63 with them. TAIL follows vcm and is left free.
+.nodeset v(xgain.fold_a)=0.49 v(xgain.fold_b)=0.49 v(xgain.load_a)=2.91
 + v(xgain.load_b)=2.91 v(xgain.load_gate)=2.54 v(xgain.gen_source)=3.25 v(xgain.en_b)=0
 + v(xgain.start)=0.03 v(xgain.casc_n)=1.22 v(xgain.bias_p)=2.64 v(xgain.bias_n)=0.89 v(ibias_gain)=2.05
-.nodeset v(xgm.tail)={vcm+1.1} v(xgm.fold_a)=0.49 v(xgm.fold_b)=0.49 v(xgm.load_a)=2.91
+.nodeset v(xgm.fold_a)=0.49 v(xgm.fold_b)=0.49 v(xgm.load_a)=2.91
 + v(xgm.load_b)=2.91 v(xgm.load_gate)=2.54 v(xgm.gen_source)=3.25 v(xgm.en_b)=0
 + v(xgm.start)=0.03 v(xgm.casc_n)=1.22 v(xgm.bias_p)=2.64 v(xgm.bias_n)=0.89 v(ibias_gm)=2.05
 .nodeset v(out)={vout} v(servo)={vout} v(inn)={vcm}

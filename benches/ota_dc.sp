@@ -8,8 +8,8 @@ vinp inp 0 {vcm}
 cint out 0 10p
 xdut vdd 0 inp out out en ibias cfc_ota
 * STARTING GUESSES
-* Taken from the tt operating point. Without them the operating point
-* takes over 1000 Newton iterations of gmin stepping, and with them 14.
+* Taken from the tt operating point. At tt the operating point takes 1135 Newton
+* iterations of gmin stepping without them and 14 with them.
 .nodeset v(xdut.tail)=1.93 v(xdut.fold_a)=0.49 v(xdut.fold_b)=0.49 v(xdut.load_a)=2.91
 + v(xdut.load_b)=2.91 v(xdut.load_gate)=2.54 v(xdut.gen_source)=3.25 v(xdut.en_b)=0
 + v(xdut.start)=0.03 v(xdut.casc_n)=1.22 v(xdut.bias_p)=2.64 v(xdut.bias_n)=0.89 v(ibias)=2.05

@@ -32,8 +32,13 @@ tran stuck 3.3 3.3 1u uic
 # the zero-current state of the generator, forced with EN high
 sed -i 's/^cint out 0 10p/cint out 0 10p\n.ic v(xota.bias_p)=3.3 v(xota.bias_n)=0 v(xota.gen_source)=3.3 v(vdd)=3.3 v(en)=3.3 v(ibias)=2.05 v(xota.start)=0 v(inp)=0.842/' tran_stuck.cir
 
+# IBIAS DIRECTION DECKS
+# ibias_out sinks 1 uA out of the pin as the port table says, ibias_in pushes it in.
+sed -e "s#NETLIST#$netlist#" -e "s/IBIASSOURCE/ibias ibias 0 1u/" "$here/ibias_template.cir" > ibias_out.cir
+sed -e "s#NETLIST#$netlist#" -e "s/IBIASSOURCE/ibias 0 ibias 1u/" "$here/ibias_template.cir" > ibias_in.cir
+
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-for deck in op_tt gain_tt gain_ss_hot gain_ff_cold gain_tt_m40 gain_tt_125 tran_en tran_zero tran_stuck; do
+for deck in op_tt gain_tt gain_ss_hot gain_ff_cold gain_tt_m40 gain_tt_125 tran_en tran_zero tran_stuck ibias_out ibias_in; do
   ngspice -b "$deck.cir" > "$deck.log" 2>&1 &
 done
 wait
