@@ -21,7 +21,7 @@ Findings
      - A 20 mV VFC step at 6 MHz overshoots 24 to 30% at tt and up to 45% at ff_cold with Gm = 20 uS, since rppd and the cap corner move Gm/CINT together and the OTA's input devices lengthen the sampled loop's lag.
      - high
      - Gm of 12 to 14 uS at tt, chosen with a period-by-period loop model, and the least input pair that the offset row allows.
-     - Our row ``ota_gm`` holds 12 to 14 uS at tt (12.36 uS in the sign-off run at commit 0db0121). The pair is 14 um2 a side and puts 21.8 fF of gate and 7.8 fF of wiring on INP (doc/cfc_ota.md). The overshoot itself waits on ``cfc_loop:spec:loop_overshoot`` and ``unbuilt:study:loop_model``.
+     - Our row ``ota_gm`` holds 12 to 14 uS at tt (12.36 uS in the sign-off run at commit 39be88f). The pair is 14 um2 a side and puts 21.8 fF of gate and 7.8 fF of wiring on INP (doc/cfc_ota.md). The overshoot itself waits on ``cfc_loop:spec:loop_overshoot`` and ``unbuilt:study:loop_model``.
    * - R2
      - With VCNTL at VSS, C2 at 0 V and a converter silent below 0.9 V, the OTA holds VCNTL at VSS for good. A VCMP pause after lock ends the same way.
      - medium
@@ -76,7 +76,7 @@ Findings
      - "1 uA sunk" reads both ways. A chip designer who connects the reference with the other polarity drives the pin to a rail, and the block gets no bias.
      - medium
      - State that the chip's reference sinks 1 uA out of the pin to VSS and that a PMOS diode to VDD inside receives it.
-     - cfc_ota was built that way (XMibias_diode), its port table in doc/cfc_ota.md says so, and ota_dc and ota_ac draw IBIAS out of the pin with a current source to VSS.
+     - cfc_ota was built that way (XMibias_diode), its port table in doc/cfc_ota.md says so, and ota_dc and ota_ac draw IBIAS out of the pin with a current source to VSS. ``test_offset_bench_sinks_ibias_out_of_the_pin`` holds the bench to that direction. The design deck ibias_in.cir shows the failing case at tt: with the source reversed IBIAS rises to 3.83 V and the OTA stops following.
 
 Not covered yet
 ---------------

@@ -104,7 +104,7 @@ xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cf
 - Our own row ota_gm holds Gm at 12 to 14 uS at tt, the plan's range for the loop (R1).
 - tests/test_benches.py runs both decks on stand-ins of known offset (+2 and -2 mV), gain (80 and 140 dB) and Gm (10 uS). They read back within 0.001 mV, 0.05 dB and 0.1%, and a stand-in under another name gives no figure.
 
-Results of the sign-off run at commit 0db0121. Gain is the least of the nine vcm and vout points, Gm is at vcm 0.842 V and vout 1.65 V, and the offset is over signoff's 40 fixed-seed samples.
+Results of the sign-off run at commit 39be88f. Gain is the least of the nine vcm and vout points, Gm is at vcm 0.842 V and vout 1.65 V, and the offset is over signoff's 40 fixed-seed samples.
 
 | Corner | Least gain dB (vcm, vout) | Gm uS | Offset sigma mV | Offset mean mV |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ The 300-sample runs give 1.96 mV on the schematic and 1.98 mV extracted, 3% and 
 
 ## Design decks
 
-The tables below come from `benches/ota_design/make_decks.sh RUNDIR`, run at commit 0db0121 after netlisting. The script writes each deck into RUNDIR and runs it with ngspice 45, one thread, PDK=ihp-sg13g2 and the kit's .spiceinit. The corners are `.lib cornerMOShv.lib mos_tt|mos_ss|mos_ff` and `.lib cornerRES.lib res_typ|res_wcs|res_bcs`. The gain decks hold OUT at vout as ota_ac does, and read gain from v(OUT)/v(INP) at 1 mHz with CINT = 10 pF on OUT. Gm comes from a second instance whose OUT is held by a voltage source at vout, with INN = INP = vcm.
+The tables below come from `benches/ota_design/make_decks.sh RUNDIR`, run at commit 39be88f after netlisting. The script writes each deck into RUNDIR and runs it with ngspice 45, one thread, PDK=ihp-sg13g2 and the kit's .spiceinit. The corners are `.lib cornerMOShv.lib mos_tt|mos_ss|mos_ff` and `.lib cornerRES.lib res_typ|res_wcs|res_bcs`. The gain decks hold OUT at vout as ota_ac does, and read gain from v(OUT)/v(INP) at 1 mHz with CINT = 10 pF on OUT. Gm comes from a second instance whose OUT is held by a voltage source at vout, with INN = INP = vcm.
 
 Operating point, op_tt.cir (tt, 27 C, IBIAS 1 uA, vcm 0.842 V, vout 1.65 V). The margin is vds minus vdsat from the model.
 
@@ -222,6 +222,15 @@ Power-down and start-up, tran_*.cir. The OTA runs as a follower into CINT with I
 
 None of the rows above fails.
 
+IBIAS direction, ibias_*.cir. The same follower at tt, with the bench's 1 uA source either way round.
+
+| Deck | Source | IBIAS V | CASC_N V | OUT V | IDD uA |
+|---|---|---|---|---|---|
+| ibias_out.cir | sinks 1 uA out of the pin, as the port table says | 2.05 | 1.22 | 0.842 | 4.71 |
+| ibias_in.cir | pushes 1 uA into the pin | 3.83 | 0.25 | 0.804 | 0.995 |
+
+Pushed the wrong way, the current finds no path through the diode-connected PMOS, so IBIAS rises 0.53 V above VDD until the drain junctions conduct into the well. The load cascodes and the CASC_N branch then have no bias and the OTA no longer follows.
+
 ## Layout
 
 layout/cfc_ota.py draws the cell with tayprim from a device table of its own, and LVS holds that table to the schematic. Every group sits in its own tap ring and carries its group record. Rows run from the bottom.
@@ -236,9 +245,9 @@ layout/cfc_ota.py draws the cell with tayprim from a device table of its own, an
 - The cell is 136.5 um x 74.7 um, well over the plan's 60 um x 50 um. The 16 um and 20 um gates of the sinks and the IBIAS mirror set its width.
 - The kit's PCell form stops L at 10 um. Its PCells still draw the 16 um and 20 um gates, and the kit's DRC and signoff's LVS pass them.
 - ibias_mirror's seven units have no common centroid in two rows. A and B share one, and C sits half a pitch off.
-- The input pair's two gate buses run 2 um apart. In `signoff extract signoff/cfc_loop.toml cfc_ota` at commit 0db0121 they couple INP to INN by 1.7 fF (9.0 fF at the rules' spacing in an earlier trial). INP carries 7.8 fF of wiring in all, which adds to the 21.8 fF of the input device on the C2 net.
+- The input pair's two gate buses run 2 um apart. In `signoff extract signoff/cfc_loop.toml cfc_ota` at commit 39be88f they couple INP to INN by 1.7 fF (9.0 fF at the rules' spacing in an earlier trial). INP carries 7.8 fF of wiring in all, which adds to the 21.8 fF of the input device on the C2 net.
 
-Layout runs at commit 0db0121, each from a clean build on this machine.
+Layout runs at commit 39be88f, each from a clean build on this machine.
 
 | Run | Result |
 |---|---|
@@ -246,7 +255,7 @@ Layout runs at commit 0db0121, each from a clean build on this machine.
 | `signoff run signoff/cfc_loop.toml` | drc no violation, lvs 34 devices and 7 ports match, pex passes, both faults caught |
 | `make guard` | 12 groups, 0 failed |
 
-The extracted netlist works as the schematic does. We ran `benches/ota_design/make_decks.sh RUNDIR build/extracted/cfc_ota.spice` after `signoff extract signoff/cfc_loop.toml cfc_ota`, beside the schematic's run, both at commit 0db0121. The op_tt deck does not run on the extracted netlist, whose device names differ.
+The extracted netlist works as the schematic does. We ran `benches/ota_design/make_decks.sh RUNDIR build/extracted/cfc_ota.spice` after `signoff extract signoff/cfc_loop.toml cfc_ota`, beside the schematic's run, both at commit 39be88f. The op_tt deck does not run on the extracted netlist, whose device names differ.
 
 | Figure at tt | Schematic | Extracted |
 |---|---|---|
@@ -266,8 +275,10 @@ The slower bias start comes from the wiring on the bias lines, 359 fF on BIAS_N 
 
 - Supply voltages of 3.0 and 3.6 V are not run yet. The sign-off benches hold 3.3 V, as the specification does.
 - The transient decks run at tt only.
-- The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.80 (ss_hot) and 1.26 (ff_cold) times nominal in the sign-off run above, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. If loop_overshoot at ff_cold comes out tight, we would lower the tt Gm toward 12 uS by lengthening the generator resistor by one segment. Moving XMgen_ratio to 20 fingers would do the same.
-- The smallest saturation margins are on the sinks (0.22 V) and the load mirror (0.25 V) at tt. We have not checked them at the five corners at vout 2.3 V, beyond gain staying above 84 dB there.
+- signoff's 40 fixed seeds give 1.40 to 1.43 mV of offset sigma, below the 1.98 mV of 300 samples. A netlist that orders its devices differently draws the 40 samples afresh, so the signed-off figure can move by about 11% either way of 1.98 mV.
+- The gates of 16 um and 20 um lie beyond the kit PCell's 10 um range.
+- The extremes of Gm/CINT over the corners follow rppd. Taking cap wcs and bcs at 10%, they are about 0.80 (ss_hot) and 1.26 (ff_cold) times nominal in the sign-off run above, a little wider than the 0.81 and 1.25 that the plan's sampled-loop model assumed. Gm is 12.36 uS at tt, near the foot of the 12 to 14 uS range, so a loop that overshoots at ff_cold would need a change other than a lower Gm.
+- The smallest saturation margins are on the sinks (0.22 V) and the load mirror (0.25 V) at tt. We have not listed them at the other corners. The gain, which would fall first, stays at 83.9 dB or more at every corner and point of the sign-off run.
 - A chip reference that keeps sinking IBIAS while EN is low draws its current through XMoff_ibias.
 - The rppd body is tied to VSS in the schematic. Signoff's LVS passes it, but it does not compare resistor bodies, so that pass says nothing about the body.
 - The cell is about three times the plan's area estimate. Folding the long-gate groups into more rows would narrow it. We have not tried that yet.

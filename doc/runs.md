@@ -1,15 +1,30 @@
 # Run times
 
-We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh clone of main at commit 6101570 with ../shared beside it. For the 2-core figures we pinned the run to two cores with `taskset -c 0,1`, where `nproc` then reports 2. Times are wall seconds.
+We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh clone of main with ../shared beside it. For the 2-core figures we pinned the run to two cores with `taskset -c 0,1`, where `nproc` then reports 2. Times are wall seconds.
 
-| Run | Cores | Seconds | Verdict |
+## Whole runs
+
+| Run | Commit | Cores | Seconds | Verdict |
+|---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole | 39be88f | 2 | 275 | exit 0, SIGNOFF OPEN |
+| `signoff run signoff/cfc_loop.toml` after the build | 39be88f | 2 | 234 | SIGNOFF OPEN |
+| `signoff run signoff/cfc_loop.toml` after the build | 39be88f | 8 | 90 | SIGNOFF OPEN |
+| `bash .ci/run`, whole, before the OTA benches | 6101570 | 2 | 45 | exit 0, SIGNOFF OPEN |
+| `make gds`, cfc_ota's layout from source | 6101570 | 2 | 5.7 | 136.5 um x 74.7 um |
+
+- The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f).
+- At 39be88f the sign-off run holds drc, lvs and pex of cfc_ota, the two planted faults and the OTA benches. The benches take most of it.
+
+## Benches
+
+CPU seconds are ngspice's user and system time summed over every run of a bench. We took each run.sp from the 8-core sign-off run at 39be88f and ran it again under `/usr/bin/time`, six at a time. signoff's own work around the runs is not counted.
+
+| Bench | Runs | CPU s | CPU s per run |
 |---|---|---|---|
-| `bash .ci/run` with CI=true and an empty HOME, whole | 2 | 45 | exit 0, SIGNOFF OPEN |
-| `bash .ci/run`, whole | 8 | 42 | exit 0, SIGNOFF OPEN |
-| `signoff run signoff/cfc_loop.toml` after the build | 2 | 18 | SIGNOFF OPEN |
-| `signoff run signoff/cfc_loop.toml` after the build | 8 | 17 | SIGNOFF OPEN |
-| `make gds`, cfc_ota's layout from source | 2 | 5.7 | 136.5 um x 74.7 um |
+| ota_dc, 40 samples at five corners | 200 | 196 | 1.0 |
+| ota_ac, nine vcm and vout points at five corners | 45 | 149 | 3.3 |
+| both | 245 | 345 | |
 
-- The CI figures include `apt-get update`, the venv install and the tests (174 passed).
-- The sign-off run holds drc, lvs and pex of cfc_ota and the two planted faults. Its spec rows stay open because no bench exists yet, so the run simulates nothing. The benches will take most of the 60 minutes that CI is allowed on 2 cores.
-- The layout generator reports 5.4 s of its own in that run. The rest is Python start-up and the PCell library load.
+- Most of an ota_dc run is ngspice reading the kit's models. The operating point itself takes 14 Newton iterations from the starting guesses.
+- The nine ota_ac runs at fs_cold still fall back to gmin stepping and take 7.7 to 12.9 s each. The other 36 take 1.4 to 2.2 s.
+- The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches alone take 5.8.
