@@ -13,6 +13,7 @@ cint out 0 10p
 xgain vdd 0 inp inn out en ibias_gain cfc_ota
 * GM
 * A second instance with OUT held by a source at vout and both inputs at vcm.
+* Current pushed out of OUT counts positive, so an inverting cell reads a negative Gm.
 ibias_gm ibias_gm 0 {1u*ibias_scale}
 vinp_gm inp_gm 0 {vcm} ac 1
 vinn_gm inn_gm 0 {vcm}
@@ -37,7 +38,7 @@ let out_v = v(out)
 print out_v
 ac lin 1 1e-3 1e-3
 let gain_db = db(v(out)/v(inp))
-let gm_us = 1e6*mag(i(vhold))
+let gm_us = 1e6*real(i(vhold))
 print gain_db
 print gm_us
 .endc

@@ -61,6 +61,11 @@ def test_gain_and_gm_of_a_known_stage(tmp_path, stand_in, gain):
     assert figures["out_v"] == pytest.approx(2.3, abs=1e-3)
 
 
+def test_gain_bench_reads_an_inverting_stage_as_negative_gm(tmp_path):
+    figures = run_bench("ota_ac.sp", "stage_inverting.sp", {**TYPICAL, "vcm": 0.842, "vout": 1.65}, tmp_path)
+    assert figures["gm_us"] == pytest.approx(-10.0, rel=1e-3)
+
+
 def test_gain_bench_gives_no_figure_without_its_operating_point(tmp_path):
     figures = run_bench("ota_ac.sp", "stage_80db.sp", TYPICAL, tmp_path)
     assert "gain_db" not in figures

@@ -97,12 +97,12 @@ xschem/cfc_ota.sch is drawn with a label on every terminal. The symbol xschem/cf
 | Bench | Set-up | Prints |
 |---|---|---|
 | benches/ota_dc.sp | unity-gain follower, INP at 0.842 V, CINT on OUT | offset_mv = v(OUT) - v(INP), and idd_ua |
-| benches/ota_ac.sp | OUT held at vout by a servo on INN through a 1e18 H choke, gain read at 1 mHz. A second instance with OUT held by a source at vout, INP = INN = vcm | gain_db, gm_us (current into the held OUT per volt at INP), out_v |
+| benches/ota_ac.sp | OUT held at vout by a servo on INN through a 1e18 H choke, gain read at 1 mHz. A second instance with OUT held by a source at vout, INP = INN = vcm | gain_db, gm_us (current pushed out of OUT per volt at INP, negative for an inverting cell), out_v |
 
 - ota_dc has no seed of its own. signoff draws the 40 mismatch samples with its fixed seeds and the kit's mismatch libraries.
 - Both decks start the operating point from guesses taken at tt. Without them it took over 1000 Newton iterations of gmin stepping. With the guesses and ngspice's default tolerance it stopped 0.05 mV short in offset and 0.2% in Gm, so both decks set reltol to 1e-5.
 - Our own row ota_gm holds Gm at 12 to 14 uS at tt, the plan's range for the loop (R1).
-- tests/test_benches.py runs both decks on stand-ins of known offset (+2 and -2 mV), gain (80 and 140 dB) and Gm (10 uS). They read back within 0.001 mV, 0.05 dB and 0.1%, and a stand-in under another name gives no figure.
+- tests/test_benches.py runs both decks on stand-ins of known offset (+2 and -2 mV), gain (80 and 140 dB) and Gm (10 uS, and -10 uS with the inputs swapped). They read back within 0.001 mV, 0.05 dB and 0.1%. A stand-in under another name, or a gain run without vcm and vout, gives no figure.
 
 Results of the sign-off run at commit 39be88f. Gain is the least of the nine vcm and vout points, Gm is at vcm 0.842 V and vout 1.65 V, and the offset is over signoff's 40 fixed-seed samples.
 
@@ -120,7 +120,7 @@ The 40 fixed seeds happen to fall low. Run with 300 samples (`signoff sim signof
 
 ## Sizing the input pair
 
-The pair's gate capacitance loads C2 (R1), so we made it the least that the offset row allows. We ran ota_dc with 300 samples at tt on the schematic netlist, with only the input devices' W changed and L kept at 0.7 um. Gm and cgg come from op_tt.cir on the same netlists.
+The pair's gate capacitance loads C2 (R1), so we made it the least that the offset row allows. The study started from the deck of the first sample that `signoff sim signoff/cfc_loop.toml ota_dc --corner tt --schematic --samples 300` wrote for the first form of ota_dc (no starting guesses, default tolerance) at commit 1afded4. A shell loop changed only the input devices' W in the deck's netlist, kept L at 0.7 um and ran ngspice with seeds 1 to 300 for each W. That loop is not in the repository. Gm and cgg come from op_tt.cir on the same netlists.
 
 | W per side | W x L um2 | Offset sigma mV | gm of one input device uS | cgg fF |
 |---|---|---|---|---|
