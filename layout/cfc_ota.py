@@ -17,7 +17,8 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS")
 # The layout keeps its own copy of the sizes and nets; LVS compares it with xschem/cfc_ota.sch.
 # Lengths in um. Each device is (letter, units, (drain, gate, source)), one finger per unit.
 
-# R3 of the design review: one input finger 20% wider must move its side's merged width by 2% or more
+# At most 10 fingers a side, so that one finger 20% wider moves its side's merged width by 2% or more,
+# twice signoff's 1% LVS tolerance.
 INPUT_PAIR = {"finger_width": 2.0, "length": 0.7, "fingers_per_side": 10}
 INPUT_NETS = {"gate_a": "INP", "gate_b": "INN", "drain_a": "FOLD_A", "drain_b": "FOLD_B", "source": "TAIL",
               "supply": "VDD"}
