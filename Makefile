@@ -1,6 +1,8 @@
 VENV    := .venv
 PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-CELLS   := cfc_ota
+CELLS   := cfc_ota fvc_caps cint
+# cells with matched transistor groups, which the guard-ring check judges
+GUARDED := cfc_ota
 TOOLS   := signoff xschem ngspice magic netgen patch
 # xschem wants a .xschem folder under HOME; give it one of its own.
 XHOME   := $(abspath build/xschem_home)
@@ -43,8 +45,8 @@ build/gds/%.gds: layout/%.py $(wildcard tayprim/*.py)
 test:
 	$(PYTHON) -m pytest -q
 
-guard: $(LAYOUTS)
-	$(PYTHON) -m tayprim.checks.guard_ring $(LAYOUTS)
+guard: $(GUARDED:%=build/gds/%.gds)
+	$(PYTHON) -m tayprim.checks.guard_ring $^
 
 signoff: all
 	signoff run signoff/cfc_loop.toml

@@ -1,5 +1,4 @@
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -253,18 +252,7 @@ def build():
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(f"usage: {Path(argv[0]).name} OUTPUT.gds", file=sys.stderr)
-        return 2
-    start = time.perf_counter()
-    layout, top, _ = build()
-    output = Path(argv[1])
-    output.parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(output))
-    box = top.bbox()
-    print(f"{CELL}: {box.width() * layout.dbu:.2f} x {box.height() * layout.dbu:.2f} um, "
-          f"{time.perf_counter() - start:.2f} s, {output}")
-    return 0
+    return pdk.generator_main(argv, lambda: build()[:2])
 
 
 if __name__ == "__main__":

@@ -39,6 +39,51 @@ def centroid(pattern, label):
     return (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
 
 
+def centred_array(counts, rows, columns, ring=1):
+    """A rows x columns array in which every device is point-symmetric about the centre.
+
+    Spare cells become dummies, and `ring` rings of dummy units surround the array. Devices
+    take the cells nearest the centre column first, the smallest device first, so the
+    smallest lies along the centre column and reaches the ring at both ends.
+    """
+    counts = _checked_counts(counts)
+    rows = _checked_whole("rows", rows, 1)
+    columns = _checked_whole("columns", columns, 1)
+    ring = _checked_whole("ring", ring, 0)
+    total = sum(counts.values())
+    cells = rows * columns
+    shape = f"a {rows} x {columns} array"
+    if total > cells:
+        raise PatternError(f"{total} units do not fit {shape}")
+    odd = sorted(label for label, count in counts.items() if count % 2)
+    if odd and cells % 2 == 0:
+        raise PatternError(
+            f"{_named(odd, counts)} cannot be centred, because an odd count "
+            f"needs a centre cell and {shape} has none")
+    if len(odd) > 1:
+        raise PatternError(
+            f"{_named(odd, counts)} cannot all be centred, because only one device "
+            f"can hold the centre cell of {shape}")
+
+    grid = [[DUMMY] * columns for _ in range(rows)]
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    # Each cell stands for itself and its mirror image about the centre.
+    pairs = [(row, column) for row in range(rows) for column in range(columns)
+             if (row, column) < (rows - 1 - row, columns - 1 - column)]
+    pairs.sort(key=lambda cell: (abs(cell[1] - middle[1]), abs(cell[0] - middle[0]), cell))
+    if odd:
+        grid[rows // 2][columns // 2] = odd[0]
+    order = sorted(counts, key=lambda label: (counts[label], label))
+    sequence = [label for label in order for _ in range(counts[label] // 2)]
+    for (row, column), label in zip(pairs, sequence):
+        grid[row][column] = label
+        grid[rows - 1 - row][columns - 1 - column] = label
+    width = columns + 2 * ring
+    return ([[DUMMY] * width for _ in range(ring)]
+            + [[DUMMY] * ring + row + [DUMMY] * ring for row in grid]
+            + [[DUMMY] * width for _ in range(ring)])
+
+
 def ratio_counts(ratio, labels="ABCEFGHJ"):
     """Unit counts for a ratio, one label per entry in order."""
     if not isinstance(ratio, (list, tuple)) or not ratio:

@@ -3,6 +3,7 @@ import json
 import os
 import re
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -72,6 +73,23 @@ def new_layout():
     layout.technology_name = TECHNOLOGY
     layout.dbu = DBU
     return layout
+
+
+def generator_main(argv, build):
+    """Command line of a layout generator: build() returns (layout, top cell), written to the one GDS named."""
+    if len(argv) != 2:
+        print(f"usage: {Path(argv[0]).name} OUTPUT.gds", file=sys.stderr)
+        return 2
+    start = time.perf_counter()
+    # the layout is held here, since KLayout frees its cells with it
+    layout, cell = build()
+    output = Path(argv[1])
+    output.parent.mkdir(parents=True, exist_ok=True)
+    cell.write(str(output))
+    box, dbu = cell.bbox(), layout.dbu
+    print(f"{cell.name}: {box.width() * dbu:.2f} x {box.height() * dbu:.2f} um, "
+          f"{time.perf_counter() - start:.2f} s, {output}")
+    return 0
 
 
 # RULES

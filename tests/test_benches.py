@@ -74,3 +74,42 @@ def test_gain_bench_gives_no_figure_without_its_operating_point(tmp_path):
 def test_gain_bench_gives_no_figure_without_the_cell(tmp_path):
     figures = run_bench("ota_ac.sp", "wrong_name.sp", {**TYPICAL, "vcm": 0.842, "vout": 1.65}, tmp_path)
     assert "gain_db" not in figures
+
+
+# CAPACITOR BENCHES
+
+@pytest.mark.parametrize(
+    "stand_in, c1, c2, ratio",
+    [
+        ("caps_1000_300.sp", 1000.0, 300.0, 10 / 3),
+        ("caps_300_1000.sp", 300.0, 1000.0, 0.3),
+        ("caps_unit_dropped.sp", 900.0, 300.0, 3.0),
+    ],
+)
+def test_plate_capacitances_and_their_ratio(tmp_path, stand_in, c1, c2, ratio):
+    figures = run_bench("caps_ac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["c1_ff"] == pytest.approx(c1, rel=1e-4)
+    assert figures["c2_ff"] == pytest.approx(c2, rel=1e-4)
+    assert figures["c1_c2_ratio"] == pytest.approx(ratio, rel=1e-4)
+
+
+@pytest.mark.parametrize("stand_in", ["caps_1000_300.sp", "caps_300_1000.sp"])
+def test_coupling_between_the_plates(tmp_path, stand_in):
+    figures = run_bench("caps_ac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["c12_ff"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_caps_bench_gives_no_figure_without_the_cell(tmp_path):
+    figures = run_bench("caps_ac.sp", "wrong_name.sp", TYPICAL, tmp_path)
+    assert not {"c1_ff", "c2_ff", "c1_c2_ratio", "c12_ff"} & figures.keys()
+
+
+@pytest.mark.parametrize("stand_in, capacitance", [("cint_10p.sp", 10.0), ("cint_9p.sp", 9.0)])
+def test_integrating_capacitance(tmp_path, stand_in, capacitance):
+    figures = run_bench("cint_ac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["cint_pf"] == pytest.approx(capacitance, rel=1e-4)
+
+
+def test_cint_bench_gives_no_figure_without_the_cell(tmp_path):
+    figures = run_bench("cint_ac.sp", "wrong_name.sp", TYPICAL, tmp_path)
+    assert "cint_pf" not in figures

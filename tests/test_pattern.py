@@ -1,6 +1,6 @@
 import pytest
 
-from tayprim.pattern import PatternError, centroid, common_centroid, interdigitated, ratio_counts
+from tayprim.pattern import PatternError, centred_array, centroid, common_centroid, interdigitated, ratio_counts
 
 
 def assert_centred(pattern, counts):
@@ -135,6 +135,76 @@ def test_garbled_centroid(pattern, label):
 def test_centroid_skips_dummies():
     assert centroid(list("DDABD"), "A") == (2.0, 0.0)
     assert centroid([list("DAD"), list("DBD"), list("DAD")], "A") == (1.0, 1.0)
+
+
+# CAPACITOR ARRAYS
+
+def test_capacitor_array_of_the_converter():
+    assert centred_array({"A": 10, "B": 3}, 3, 5) == [
+        list("DDDDDDD"),
+        list("DAABADD"),
+        list("DAABAAD"),
+        list("DDABAAD"),
+        list("DDDDDDD"),
+    ]
+
+
+@pytest.mark.parametrize("counts, rows, columns", [
+    ({"A": 10, "B": 3}, 3, 5),
+    ({"B": 3, "A": 10}, 3, 5),
+    ({"A": 3, "B": 10}, 5, 3),
+    ({"A": 4}, 2, 2),
+    ({"A": 8, "B": 8}, 4, 4),
+    ({"A": 6, "B": 2, "C": 1}, 3, 5),
+    ({"A": 2, "B": 2}, 3, 3),
+    ({"A": 1}, 1, 1),
+])
+@pytest.mark.parametrize("ring", [0, 1, 2])
+def test_capacitor_array_centred(counts, rows, columns, ring):
+    grid = centred_array(counts, rows, columns, ring)
+    assert len(grid) == rows + 2 * ring and {len(row) for row in grid} == {columns + 2 * ring}
+    assert_centred(grid, counts)
+    for row in grid[:ring] + grid[len(grid) - ring:]:
+        assert set(row) == {"D"}
+    for row in grid:
+        assert row[:ring] == row[len(row) - ring:] == ["D"] * ring
+
+
+def test_capacitor_array_smallest_device_on_the_centre_column():
+    # Unequal counts in both orders: the smaller device always takes the centre column.
+    for counts in ({"A": 10, "B": 3}, {"A": 3, "B": 10}):
+        small = min(counts, key=counts.get)
+        grid = centred_array(counts, 3, 5, ring=0)
+        assert [row[2] for row in grid] == [small] * 3
+
+
+def test_capacitor_array_spare_cells_are_dummies_at_the_corners():
+    grid = centred_array({"A": 10, "B": 3}, 3, 5, ring=0)
+    assert [(row, column) for row, line in enumerate(grid) for column, item in enumerate(line) if item == "D"] \
+        == [(0, 4), (2, 0)]
+
+
+@pytest.mark.parametrize("counts, rows, columns, message", [
+    ({"A": 10, "B": 3}, 4, 4, "B with 3 units cannot be centred"),
+    ({"A": 8, "B": 3}, 3, 4, "B with 3 units cannot be centred"),
+    ({"A": 3, "B": 3}, 3, 3, "A with 3 units and B with 3 units cannot all be centred"),
+    ({"A": 10, "B": 3}, 3, 3, "13 units do not fit a 3 x 3 array"),
+    ({"A": 14, "B": 3}, 3, 5, "17 units do not fit a 3 x 5 array"),
+])
+def test_capacitor_array_refused(counts, rows, columns, message):
+    with pytest.raises(PatternError, match=message):
+        centred_array(counts, rows, columns)
+
+
+def test_capacitor_array_just_full():
+    grid = centred_array({"A": 12, "B": 3}, 3, 5, ring=0)
+    assert "D" not in sum(grid, [])
+
+
+@pytest.mark.parametrize("rows, columns, ring", [(0, 5, 1), (3, 0, 1), (3, 5, -1), (3.0, 5, 1), (3, 5, None)])
+def test_capacitor_array_garbled_shape(rows, columns, ring):
+    with pytest.raises(PatternError):
+        centred_array({"A": 10, "B": 3}, rows, columns, ring)
 
 
 # RATIOS

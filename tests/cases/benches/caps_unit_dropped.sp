@@ -1,0 +1,6 @@
+* fvc_caps with one of the ten C1 units missing, C1 900 fF and C2 300 fF to VSS, 5 fF between the plates.
+.subckt fvc_caps C1 C2 VSS
+cplate_c1 C1 VSS 900f
+cplate_c2 C2 VSS 300f
+ccoupling C1 C2 5f
+.ends

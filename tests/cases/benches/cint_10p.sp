@@ -1,0 +1,4 @@
+* cint of one plain 10 pF capacitor.
+.subckt cint VCNTL VSS
+cint VCNTL VSS 10p
+.ends
