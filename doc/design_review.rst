@@ -36,12 +36,12 @@ Findings
      - Reading each top plate with the other at AC ground measures (C1 + C12)/(C2 + C12), and 2.2 fF of C1-C2 coupling takes the whole 0.5% window.
      - medium
      - Drive both plates from one AC source, print c12_ff apart, keep the buses 10 um apart or shielded.
-     - ``cfc_loop:spec:c_ratio`` and ``unbuilt:cell:fvc_caps``.
+     - benches/caps_ac.sp drives both plates from one source and prints c12_ff apart. tests/test_benches.py holds it to a stand-in with 5 fF of coupling in both orders. ``c_ratio`` is met at all five corners on the extracted fvc_caps, whose buses run 10.485 um apart with a VSS mesh line between them. The coupling case in doc/fvc_caps.md misses its 0.05%: C12 stays out of the reading, but a bus pair at least space gives up capacitance to VSS and moves the ratio by 0.56%.
    * - R5
      - Top-plate wiring that is not shared out per unit, 2 fF of it, moves the ratio by 0.5%.
      - medium
      - Every piece of top-plate wiring lives in the unit cell. Wiring outside stays under 1.5 fF on C2 and 5 fF on C1.
-     - ``unbuilt:primitive:cap_array`` and ``cfc_loop:spec:c_ratio``.
+     - ``tayprim.cap_array`` with a TopMetal1 mesh at VSS around every plate. The wiring outside the unit cells is 1.20 fF per unit on both nets, and 0.033 fF of it is not shared out equally (doc/fvc_caps.md). ``c_ratio`` reads at most +0.0047% off 10:3, at ff_cold, in the sign-off run of 3d62ed3.
    * - R6
      - The closed-loop benches alone need about 65 CPU minutes, which 2 cores cannot fit in the hour.
      - medium
@@ -51,7 +51,7 @@ Findings
      - An effective C1 of 1.026 pF at tt plus 30 to 45 fF of wiring leaves the best trim code 2 to 4 steps from the end at ss_hot.
      - low
      - Size the unit so that the whole C1 net is 1.00 pF at tt.
-     - ``cfc_loop:spec:trim_margin`` and ``unbuilt:cell:fvc_caps``.
+     - The unit is 7.795 um a side, and the extracted C1 net reads 974.03 fF at tt, which with 26 fF of switch junctions taken until the converter is drawn makes 1.00 pF. The trim codes themselves wait on ``cfc_loop:spec:trim_margin``.
    * - R8
      - 0.7 uA in 80 um2 of input pair gives at most 18 uS, not the 20 uS that the plan first asked for.
      - low
@@ -78,8 +78,93 @@ Findings
      - State that the chip's reference sinks 1 uA out of the pin to VSS and that a PMOS diode to VDD inside receives it.
      - cfc_ota was built that way (XMibias_diode), its port table in doc/cfc_ota.md says so, and ota_dc and ota_ac draw IBIAS out of the pin with a current source to VSS. ``test_offset_bench_sinks_ibias_out_of_the_pin`` holds the bench to that direction. The design deck ibias_in.cir shows the failing case at tt: with the source reversed IBIAS rises to 3.83 V and the OTA stops following.
 
+Capacitor array
+---------------
+
+The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS now surrounds every plate, top plates are joined on TopMetal2 rather than TopMetal1, and the links, straps and pins are drawn outside the unit cells with equal capacitance per unit instead of inside them (doc/fvc_caps.md). A helper with no part in them was given only the specification and the changed plan, and worked cases to break them. It used hand calculations, a behavioural ngspice model of the ramp, transfer and reset, a KLayout DRC run of the kit's decks on a 3 x 3 cell of its own, and the kit's Magic, netgen and PCell files. It ran no Magic extraction and no transistor-level circuit. Its cases follow, in our words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - What covers it here
+   * - A1
+     - 0.13 fF of C1-C2 coupling couples the ramp and the reset into VPK. Its behavioural model moved VPK's average by -0.040% at 6, 9.5 and 12 MHz alike, which the trim at 9.5 MHz removes. Even 3 fF gives a constant -0.85%.
+     - none
+     - None needed.
+     - ``cfc_loop:spec:vpk_accuracy`` once the converter is drawn, on the extracted cell with its C12.
+   * - A2
+     - The reset current, 210 uA at its peak, returns through the Metal5 sheet and the mesh. Over a period the ramp puts in what the reset takes out, so VPK's average does not move.
+     - none
+     - Keep the reset switch, C2's bottom plate and the OTA's reference on one VSS.
+     - ``cfc_loop:spec:vpk_accuracy``, on the extracted block.
+   * - A3
+     - A mesh tied to VSS only through the dummies' plates would float at about 2 pF and shift VPK by 0.03%.
+     - low
+     - TopVia1 cuts join the mesh to the Metal5 sheet where its lines cross. This was drawn before the case was raised.
+     - signoff's lvs and pex of fvc_caps, where the mesh is part of VSS.
+   * - A4
+     - The cap corners scale only the MIM's area term. The fixed part is 6.424% of C1 and 6.420% of C2, so the ratio moves by about 0.001% between bcs and wcs, and by 0.002% even if the wiring were 50% off.
+     - none
+     - None needed.
+     - ``c_ratio`` at all five corners, +0.0039% to +0.0047% at 3d62ed3.
+   * - A5
+     - C1's junctions of 15, 26 or 40 fF put the best trim code at 30.1, 31.5 or 33.2 at tt, and 13.2 to 52.1 over the corners, at least 11 codes from either end. Only 108 fF more of fixed capacitance on C1 would fail trim_margin.
+     - none
+     - None needed.
+     - ``cfc_loop:spec:trim_margin``, once the switches are drawn and the block's C1 wiring is extracted.
+   * - A6
+     - The random ratio error has a sigma of 0.080% (1% / sqrt(60.76 um2) per unit), 6.2 sigma inside the 0.5% window. The point-symmetric pattern cancels a linear gradient.
+     - none
+     - None needed.
+     - ``benches/caps_design/mismatch.sh``, 0.092% over 200 seeds at 3d62ed3 (doc/fvc_caps.md).
+   * - A7
+     - Block-level wiring moves the ratio. 1 fF more to VSS on C2 moves it by -0.34% and on C1 by +0.10%, so about 21 um of unpaired TopMetal2 on C2 takes the whole window. A VSS shield beside C2's wire adds capacitance too. The circuit itself settles to V2 = V1 whatever the ratio.
+     - medium
+     - c_ratio is judged on the extracted fvc_caps cell with its pins at the cell's edge, as caps_ac does. The block's wiring is budgeted through C1's whole value (A5) and through coupling to other nets (A8).
+     - doc/fvc_caps.md says what caps_ac measures. ``unbuilt:cell:fvc`` and ``unbuilt:cell:cfc_loop``.
+   * - A8
+     - The mesh shields the plates only sideways. A 2 um TopMetal2 line crossing one unit couples about 1.0 fF, and a 3.3 V edge timed like RST then moves VPK by up to 0.27% at 12 MHz. Floating fill tiles could span a C1 and a C2 plate.
+     - medium
+     - Keep TopMetal2 signals and fill off the arrays. The kit's nofill purpose is not drawn in the cell, because the kit's Magic reads TopMetal1 and TopMetal2 nofill (126/23, 134/23) as fill obstructions on the metal's own plane: with them drawn, fvc_caps' extracted wiring fell from 50.1 fF to 1.2 fF on C1 and cint's to none.
+     - ``unbuilt:cell:cfc_loop``, which must keep the arrays clear. The fill blockage is named in doc/fvc_caps.md.
+   * - A9
+     - C1's pin is at the bottom and C2's at the top, so one of them runs 70 to 90 um round the array to the transfer gate, and that run is where A7 and A8 would come from.
+     - low
+     - Bring C2, the hold node, out on the switches' side and let C1 take the longer path, where 5 to 10 fF costs about one code.
+     - ``unbuilt:cell:fvc``. cap_array can take the sides the other way round.
+   * - A10
+     - The plate-to-mesh space is 1.525 um from the MIM edge plus the PCell's 0.115 um plate inset, exactly TopMetal1's 1.64 um.
+     - low
+     - None needed. The clearance is computed from the least inset that the PCell draws, and signoff's drc is clean with its off-grid checks.
+     - signoff's drc of fvc_caps.
+   * - A11
+     - MIM.e with the mesh over the dummies, Slt.c on Metal5 and TopMetal1, MIM.gR, TopVia2 enclosure, MIM.g for CINT's units, and the ptap ring with no transistor inside. All were found clean or within their rules.
+     - none
+     - None needed.
+     - signoff's drc of fvc_caps and cint.
+   * - A12
+     - netgen might report the dummies as unmatched devices unless the schematic carries them.
+     - low
+     - None needed. signoff's lvs drops devices with both plates on one net, and matches the 13 devices of fvc_caps.
+     - signoff's lvs of fvc_caps.
+   * - A13
+     - CINT has no dummies and no mesh, and its plates may hang on a gate alone during manufacture until VCNTL joins a diffusion.
+     - low
+     - Only CINT's whole value matters, and 9.006 to 11.000 pF over the corners is the plan's spread. The antenna question belongs to the block, where VCNTL meets the OTA's output.
+     - ``cint_value`` at tt. signoff does not run antenna rules, so the block's antenna check is ``unbuilt:cell:cfc_loop``.
+   * - A14
+     - Magic's TopMetal1 to Metal5 fringe may count again what the model's perimeter term holds, about 2 fF a unit. That would move C1's whole value, and the trim code by about 2.5, not the ratio.
+     - low
+     - None needed. The trim margin takes it.
+     - ``cfc_loop:spec:trim_margin``.
+
 Not covered yet
 ---------------
 
-- The overshoot, start, watchdog, ratio, trim and supply findings (R1, R2, R4 to R7, R9 to R11) have no bench in this project yet. Each stands as the pending row named above.
+- The overshoot, start, watchdog, trim and supply findings (R1, R2, R6, R7's trim codes, R9 to R11) have no bench in this project yet. Each stands as the pending row named above.
 - No run of ours has repeated the reviewers' loop models. The Gm range in R1 is theirs.

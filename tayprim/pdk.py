@@ -2,7 +2,9 @@ import functools
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -57,7 +59,15 @@ def _load_library(python_folder):
     for entry in (python_folder, python_folder + "/pycell4klayout-api/source/python"):
         if entry not in sys.path:
             sys.path.append(entry)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes a preprocessed via_stack_code to a fixed name in the temp folder and deletes it,
+    # so two builds that load it at once delete each other's file. Each load gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="tayprim_pcells_")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(LIBRARY) is None:
         raise PdkError(f"sg13g2_pycell_lib did not register the {LIBRARY} library")
     return LIBRARY

@@ -1,9 +1,15 @@
 import json
+import os
+import subprocess
+import sys
 import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import pytest
 
 from tayprim import pdk
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_rule_reads_back_from_the_technology_file():
@@ -98,3 +104,20 @@ def test_layer_file_without_layers_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(pdk.PdkError, match="no layers"):
         pdk.layer_numbers("Metal1")
+
+
+# PCELL LIBRARY
+
+def test_library_load_leaves_the_shared_temp_folder_alone(tmp_path):
+    # A concurrent build's preprocessed file sits in the shared temp folder while this one loads.
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    other = shared / "via_stack_code_pre.py"
+    other.write_text("# another build's file\n")
+    script = "from tayprim import pdk; pdk.load_library()"
+    environment = {**os.environ, "TMPDIR": str(shared)}
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert other.read_text() == "# another build's file\n"
+    assert not list(shared.glob("tayprim_pcells_*"))

@@ -29,4 +29,5 @@ if [ "$lines" -ne "$samples" ]; then
   echo "mismatch.sh: $lines of $samples runs gave a ratio" >&2
   exit 1
 fi
-awk '{ s += $1; q += $1 * $1; n++ } END { m = s / n; printf "samples = %d\nratio_mean = %.6f\nratio_sigma_pct = %.4f\n", n, m, 100 * sqrt(q / n - m * m) / m }' ratios.txt
+awk '{ s += $1; q += $1 * $1; n++ } END { m = s / n; v = q / n - m * m; if (v < 0) v = 0
+  printf "samples = %d\nratio_mean = %.6f\nratio_sigma_pct = %.4f\n", n, m, 100 * sqrt(v) / m }' ratios.txt

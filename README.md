@@ -9,7 +9,9 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 | Cell | What | State |
 |---|---|---|
 | cfc_ota | folded-cascode OTA with constant-gm bias, PMOS input pair | drawn; ota_offset, ota_gain and our ota_gm row met on the extracted cell |
-| fvc_caps, cint, fvc, trim_dac, cfc_loop | the rest of the block | on signoff/pending |
+| fvc_caps | C1 (ten MIM units) and C2 (three) in one common-centroid array with a VSS shield mesh | drawn; c_ratio met on the extracted cell |
+| cint | CINT, four MIM units of 2.5 pF | drawn; our cint_value row met |
+| fvc, trim_dac, cfc_loop | the rest of the block | on signoff/pending |
 
 ## Set-up
 
@@ -31,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tayprim/ | the library |
 | layout/ | one generator script per cell |
 | xschem/ | schematics, symbols, xschemrc |
-| benches/ | ngspice decks that signoff runs, and benches/ota_design, the OTA's design decks |
+| benches/ | ngspice decks that signoff runs, benches/ota_design (the OTA's design decks) and benches/caps_design (the capacitor mismatch study) |
 | signoff/ | cfc_loop.toml, the locked limits, pending |
 | doc/ | design notes and run records |
 | tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
@@ -44,5 +46,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 |---|---|
 | doc/tayprim.md | the library, its drawing and routing scheme, the guard-ring check |
 | doc/cfc_ota.md | the OTA's circuit, device table, benches, cross-checks, layout and results |
+| doc/fvc_caps.md | the C1 and C2 array and CINT, their benches, cross-checks and the coupling case |
 | doc/design_review.rst | the plan's review findings and what covers each one here |
 | doc/runs.md | CI, sign-off and bench times |

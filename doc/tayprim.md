@@ -7,11 +7,12 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 | Module | What it gives |
 |---|---|
 | pdk | the kit folder from `$PDK_ROOT`, the SG13_dev library, `rule(name)`, `layer(layout, name, purpose)` |
-| pattern | pure-Python placement: `interdigitated`, `common_centroid`, `centroid`, `ratio_counts` |
+| pattern | pure-Python placement: `interdigitated`, `common_centroid`, `centred_array`, `centroid`, `ratio_counts` |
 | devices | `mos` (one PCell with its gate joined and contacted), `matched_group`, `primitive` |
 | guard | `ring`, a closed p+ or n+ tap ring with contacts all round |
 | diff_pair | a differential pair, ABBA or two-dimensional, dummies at both ends, at most 10 fingers a side |
 | mirror | a current mirror of any integer ratio, interdigitated or two-dimensional, with dummies |
+| cap_array | a ratioed array of cap_cmim units, centro-symmetric, with a dummy ring, a VSS shield mesh and TopMetal2 wiring |
 | route | wires, via stacks, and the row placer and channel router |
 | checks.guard_ring | the guard-ring check on a finished GDS |
 
@@ -32,6 +33,18 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 - Each net has one Metal4 track in each channel that it needs.
 - A net present in several channels joins them with one Metal5 trunk beside the rows.
 - The router checks every shape's spacing to other nets and to the blocks' own upper metal first, and refuses a collision rather than drawing it.
+
+## Capacitor arrays
+
+`cap_array.cap_array` takes unit counts, a net for each device, the grid's rows and columns and the unit's side.
+
+- `pattern.centred_array` gives the placement. Every device is point-symmetric about the centre cell, the smallest device takes the centre column, spare cells become dummies, and a ring of dummies surrounds the grid. A device with an odd count needs a centre cell, and only one such device fits, so other counts are refused with the reason.
+- Units sit on one Metal5 sheet at the supply. A TopMetal1 mesh at the supply keeps every active plate at the same distance from VSS on four sides and ties the dummies' plates.
+- Top plates join on TopMetal2 over their own units, along columns first. The parts of a device meet on a strap along the top or bottom ring row, and the strap carries the pin to the edge. A part that cannot reach its row, or two straps that would cross, are refused.
+- A ptap ring with via stacks to the sheet ties the substrate to the supply.
+- Arrays carry no group record, so the guard-ring check is run only on cells with matched transistor groups (`GUARDED` in the Makefile).
+
+doc/fvc_caps.md gives the reasons with figures.
 
 ## Guard-ring check
 
