@@ -97,6 +97,28 @@ def test_schematic_lines_follow_the_layout(tmp_path):
     assert all(" VSS cap_cmim w=7.795u l=7.795u m=1" in line for line in lines)
 
 
+# STUDY VARIANTS
+
+def test_study_variants(tmp_path):
+    spec = importlib.util.spec_from_file_location("variants", ROOT / "tests" / "cases" / "cap_array" / "variants.py")
+    variants = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(variants)
+    paths = {name: tmp_path / name / "fvc_caps.gds" for name in variants.VARIANTS}
+    for name, path in paths.items():
+        assert variants.main(["variants.py", name, str(path)]) == 0
+    units = read_back(paths["units"])
+    assert units.pop("dummy") == 22 and len(units) == 13 and set(units.values()) == {1}
+    for name, space in (("coupled", variants.NEAR), ("apart", variants.FAR)):
+        assert read_back(paths[name]) == {"C1": 10, "C2": 3, "dummy": 22}
+        layout = db.Layout()
+        layout.read(str(paths[name]))
+        lines = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*pdk.layer_numbers("TopMetal2"))))
+        below = lines & db.Region(db.Box(-10**7, -10**7, 10**7, layout.top_cell().bbox().bottom + 20000))
+        gaps = below.merged().space_check(pdk.to_dbu(space) + 10)
+        assert any(pair.distance() == pdk.to_dbu(space) for pair in gaps.each())
+    assert variants.main(["variants.py", "nothing", str(tmp_path / "x.gds")]) == 2
+
+
 # SHIELD
 
 def test_every_active_plate_sits_alike_in_the_mesh(tmp_path):

@@ -72,7 +72,8 @@ def main(argv):
         print(f"usage: {Path(argv[0]).name} {{{','.join(VARIANTS)}}} OUTPUT.gds", file=sys.stderr)
         return 2
     generator = load_generator()
-    _, _, array = generator.build()
+    # the layout is held here, since KLayout frees its cells with it
+    layout, _, array = generator.build()
     if argv[1] == "units":
         split_units(array)
     else:
