@@ -41,7 +41,7 @@ Findings
      - Top-plate wiring that is not shared out per unit, 2 fF of it, moves the ratio by 0.5%.
      - medium
      - Every piece of top-plate wiring lives in the unit cell. Wiring outside stays under 1.5 fF on C2 and 5 fF on C1.
-     - ``tayprim.cap_array`` with a TopMetal1 mesh at VSS around every plate. The wiring outside the unit cells is 1.20 fF per unit on both nets, and 0.033 fF of it is not shared out equally (doc/fvc_caps.md). ``c_ratio`` reads at most +0.0047% off 10:3, at ff_cold, in the sign-off run of 3d62ed3.
+     - ``tayprim.cap_array`` with a TopMetal1 mesh at VSS around every plate. The wiring outside the unit cells is 1.20 fF per unit on both nets, and 0.033 fF of it is not shared out equally (doc/fvc_caps.md). ``c_ratio`` reads at most +0.0047% off 10:3, at ff_cold, in the CI sign-off run of 7141e13.
    * - R6
      - The closed-loop benches alone need about 65 CPU minutes, which 2 cores cannot fit in the hour.
      - medium
@@ -111,7 +111,7 @@ The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS
      - The cap corners scale only the MIM's area term. The fixed part is 6.424% of C1 and 6.420% of C2, so the ratio moves by about 0.001% between bcs and wcs, and by 0.002% even if the wiring were 50% off.
      - none
      - None needed.
-     - ``c_ratio`` at all five corners, +0.0039% to +0.0047% at 3d62ed3.
+     - ``c_ratio`` at all five corners, +0.0039% to +0.0047% in the CI sign-off run of 7141e13.
    * - A5
      - C1's junctions of 15, 26 or 40 fF put the best trim code at 30.1, 31.5 or 33.2 at tt, and 13.2 to 52.1 over the corners, at least 11 codes from either end. Only 108 fF more of fixed capacitance on C1 would fail trim_margin.
      - none
@@ -121,7 +121,7 @@ The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS
      - The random ratio error has a sigma of 0.080% (1% / sqrt(60.76 um2) per unit), 6.2 sigma inside the 0.5% window. The point-symmetric pattern cancels a linear gradient.
      - none
      - None needed.
-     - ``benches/caps_design/mismatch.sh``, 0.092% over 200 seeds at 3d62ed3 (doc/fvc_caps.md).
+     - ``benches/caps_design/mismatch.sh``, 0.092% over 200 seeds at 7141e13 (doc/fvc_caps.md).
    * - A7
      - Block-level wiring moves the ratio. 1 fF more to VSS on C2 moves it by -0.34% and on C1 by +0.10%, so about 21 um of unpaired TopMetal2 on C2 takes the whole window. A VSS shield beside C2's wire adds capacitance too. The circuit itself settles to V2 = V1 whatever the ratio.
      - medium

@@ -52,7 +52,7 @@ Rows: the locked c_ratio (3.316667 to 3.35, 10:3 within 0.5%) at all five corner
 
 ### Results
 
-Sign-off run in CI on a fresh clone of commit 3d62ed3, extracted netlists. cint_ac runs at tt only, as its row asks.
+Sign-off run in CI on a fresh clone of commit 7141e13, extracted netlists. cint_ac runs at tt only, as its row asks.
 
 | Corner | c1_ff | c2_ff | c1_c2_ratio | error against 10:3 | c12_ff |
 |---|---|---|---|---|---|
@@ -62,9 +62,9 @@ Sign-off run in CI on a fresh clone of commit 3d62ed3, extracted netlists. cint_
 | sf_hot | 1065.55 | 319.65 | 3.333463 | +0.0039% | 0.129 |
 | fs_cold | 882.69 | 264.80 | 3.333490 | +0.0047% | 0.129 |
 
-cint_pf reads 10.002 at tt. `signoff sim signoff/cfc_loop.toml cint_ac` at the other corners of the same commit gives 11.000 pF with cap wcs and 9.006 pF with cap bcs.
+cint_pf reads 10.002 at tt. `signoff sim signoff/cfc_loop.toml cint_ac --corner tt,ss_hot,ff_cold,sf_hot,fs_cold` at commit 07228e7 gives 11.000 pF with cap wcs and 9.006 pF with cap bcs.
 
-The worst ratio error is +0.0047% at ff_cold, against our aim of 0.25%. The cap corners scale only the MIM's area term, by 0.9 and 1.1, and leave the extracted wiring as it is, which is why the error moves at all. The planted fault c1_unit_dropped reads 3.0059 and fails c_ratio.
+The worst ratio error is +0.0047% at ff_cold, against our aim of 0.25%. The cap corners scale only the MIM's area term, by 0.9 and 1.1, and leave the extracted wiring as it is, which is why the error moves at all. In the same run the planted fault c1_unit_dropped reads 3.0059 to 3.0071 over the corners and fails c_ratio.
 
 ## Cross-checks
 
@@ -77,11 +77,11 @@ Hand sum at tt. The extracted netlist holds the 35 kit capacitors and three wiri
 | hand sum | 974.03 | 292.20 |
 | caps_ac at tt | 974.03 | 292.20 |
 
-Mismatch. The kit gives each cap_cmim a random area term of 1% / sqrt(area in um2), 0.128% for this unit. With the units' share of each net (92.39 of 97.40 fF), the hand estimate of the ratio's sigma is 0.080%. `benches/caps_design/mismatch.sh` ran caps_ac on the extracted fvc_caps of 3d62ed3 with the kit's cap_typ_mismatch library and seeds 1 to 200, and read a sigma of 0.092% about a mean of 3.33346. Three sigma is 0.27%, inside the row's 0.5%. c_ratio itself is judged without mismatch.
+Mismatch. The kit gives each cap_cmim a random area term of 1% / sqrt(area in um2), 0.128% for this unit. With the units' share of each net (92.39 of 97.40 fF), the hand estimate of the ratio's sigma is 0.080%. `benches/caps_design/mismatch.sh` ran caps_ac on the extracted fvc_caps of 7141e13 with the kit's cap_typ_mismatch library and seeds 1 to 200, and read a sigma of 0.092% about a mean of 3.33346. Three sigma is 0.27%, inside the row's 0.5%. c_ratio itself is judged without mismatch.
 
 ## Wiring outside the unit cells
 
-We extracted a variant in which every active unit is a net of its own, with no links, straps or pins (`tests/cases/cap_array/variants.py units`). The GDS was flattened with KLayout, as signoff does, and extracted with the kit's magicrc (`extract all`, `ext2spice cthresh 0`). The same steps on the real array give signoff's wiring figures to the last digit shown. Each unit alone carries 3.81 fF to VSS, its plate's edges to the mesh and its fringe.
+We extracted, at commit 07228e7, a variant in which every active unit is a net of its own, with no links, straps or pins (`tests/cases/cap_array/variants.py units`). The GDS was flattened with KLayout, as signoff does, and extracted with the kit's magicrc (`extract all`, `ext2spice cthresh 0`). The same steps on the real array give signoff's wiring figures to the last digit shown. Each unit alone carries 3.81 fF to VSS, its plate's edges to the mesh and its fringe.
 
 | | C1 | C2 |
 |---|---|---|
@@ -95,7 +95,7 @@ Drawn, the links, straps and pins lie outside the unit cells and carry 12.0 fF o
 
 ## Coupling case
 
-`tests/cases/cap_array/variants.py` draws two variants of fvc_caps in which each pin continues into a TopMetal2 line, and the two lines run side by side for 50 um below the array. In `coupled` they are 2 um apart (TopMetal2's least space), in `apart` 12 um. Both carry the same length of wiring, so the pair differs only in its spacing. We extracted each once with `signoff sim tests/cases/cap_array/variants.toml caps_ac -D variant=NAME --corner tt` at 3d62ed3.
+`tests/cases/cap_array/variants.py` draws two variants of fvc_caps in which each pin continues into a TopMetal2 line, and the two lines run side by side for 50 um below the array. In `coupled` they are 2 um apart (TopMetal2's least space), in `apart` 12 um. Both carry the same length of wiring, so the pair differs only in its spacing. We extracted each once with `signoff sim tests/cases/cap_array/variants.toml caps_ac -D variant=NAME --corner tt` at commit 07228e7.
 
 | Variant | c1_ff | c2_ff | c1_c2_ratio | c12_ff | C1 to VSS wiring | C2 to VSS wiring |
 |---|---|---|---|---|---|---|
