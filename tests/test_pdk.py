@@ -5,6 +5,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from tayprim import pdk
@@ -121,3 +122,26 @@ def test_library_load_leaves_the_shared_temp_folder_alone(tmp_path):
     assert result.returncode == 0, result.stderr
     assert other.read_text() == "# another build's file\n"
     assert not list(shared.glob("tayprim_pcells_*"))
+
+
+# GENERATOR COMMAND LINE
+
+def test_generator_writes_the_one_gds_named(tmp_path, capsys):
+    def build():
+        layout = pdk.new_layout()
+        cell = layout.create_cell("sample")
+        cell.shapes(pdk.layer(layout, "Metal1")).insert(db.Box(0, 0, 1000, 2000))
+        return layout, cell
+
+    path = tmp_path / "deep" / "sample.gds"
+    assert pdk.generator_main(["sample.py", str(path)], build) == 0
+    assert path.is_file()
+    assert "sample: 1.00 x 2.00 um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [["sample.py"], ["sample.py", "a.gds", "b.gds"]])
+def test_generator_refuses_other_arguments(tmp_path, argv):
+    def build():
+        raise AssertionError("build must not run")
+
+    assert pdk.generator_main(argv, build) == 2
