@@ -241,7 +241,7 @@ def cap_array(layout, name, counts, nets, rows, columns, side, supply="VSS", rin
     extent = db.Box(-gap // 2, -gap // 2, len(grid[0]) * pitch - gap + gap // 2, height * pitch - gap + gap // 2)
 
     # BOTTOM PLATE AND SHIELD
-    metal5, top1, top2 = (pdk.layer(layout, metal) for metal in ("Metal5", "TopMetal1", "TopMetal2"))
+    metal5, top1 = (pdk.layer(layout, metal) for metal in ("Metal5", "TopMetal1"))
     if shield:
         mesh = db.Region(extent)
         clearance = hole_clearance(inset)
@@ -266,7 +266,7 @@ def cap_array(layout, name, counts, nets, rows, columns, side, supply="VSS", rin
         net = nets[label]
         boxes = []
         for first, second in links:
-            boxes.append(_strap(cell, top2, centre[first], centre[second], width))
+            boxes.append(_wire(cell, centre[first], centre[second], width))
         side_name = sides[label]
         step = 1 if side_name == "top" else -1
         edge_mim = mims[ends[0]]
@@ -275,12 +275,12 @@ def cap_array(layout, name, counts, nets, rows, columns, side, supply="VSS", rin
             level = edge_mim.top + gap + width // 2 if side_name == "top" else edge_mim.bottom - gap - width // 2
         else:
             level = outside[side_name] - step * width
-        straps = [_strap(cell, top2, centre[end], db.Point(centre[end].x, level), width) for end in ends]
+        straps = [_wire(cell, centre[end], db.Point(centre[end].x, level), width) for end in ends]
         if len(ends) > 1:
-            straps.append(_strap(cell, top2, db.Point(centre[ends[0]].x, level),
+            straps.append(_wire(cell, db.Point(centre[ends[0]].x, level),
                                  db.Point(centre[ends[-1]].x, level), width))
         middle_x = (centre[ends[0]].x + centre[ends[-1]].x) // 2
-        pin = _strap(cell, top2, db.Point(middle_x, level), db.Point(middle_x, outside[side_name] - step * (width // 2)),
+        pin = _wire(cell, db.Point(middle_x, level), db.Point(middle_x, outside[side_name] - step * (width // 2)),
                      width)
         array.links[net] = boxes
         array.straps[net] = straps
@@ -304,10 +304,5 @@ def cap_array(layout, name, counts, nets, rows, columns, side, supply="VSS", rin
     return array
 
 
-def _strap(cell, layer, start, end, width):
-    half = width // 2
-    box = db.Box(min(start.x, end.x) - half, min(start.y, end.y) - half,
-                 max(start.x, end.x) - half + width, max(start.y, end.y) - half + width)
-    cell.shapes(layer).insert(box)
-    return box
-
+def _wire(cell, start, end, width):
+    return route.wire(cell, "TopMetal2", [start, end], width)[0]

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -89,12 +90,22 @@ def test_cint_layout(tmp_path):
     assert read_back(path) == {"VCNTL": 4}
 
 
-def test_schematic_lines_follow_the_layout(tmp_path):
-    array, _ = build(tmp_path)
-    lines = array.spice()
-    assert sum(line.startswith("XC1_") for line in lines) == 10
-    assert sum(line.startswith("XC2_") for line in lines) == 3
-    assert all(" VSS cap_cmim w=7.795u l=7.795u m=1" in line for line in lines)
+def schematic_units(name):
+    """(instance name, w in um, l in um) of each kit capacitor in an xschem schematic."""
+    text = (ROOT / "xschem" / f"{name}.sch").read_text()
+    units = []
+    for body in re.findall(r"^C \{sg13g2_pr/cap_cmim\.sym\}[^{]*\{([^}]*)\}", text, re.M):
+        fields = dict(re.findall(r"(\w+)=(\S+)", body))
+        units.append((fields["name"], round(float(fields["w"]) * 1e6, 4), round(float(fields["l"]) * 1e6, 4)))
+    return sorted(units)
+
+
+@pytest.mark.parametrize("name", ["fvc_caps", "cint"])
+def test_schematic_holds_the_layout_units(name):
+    # The layout script keeps its own copy of the sizes, which LVS also compares.
+    _, _, array = load_generator(name).build()
+    drawn = sorted((line.split()[0][1:], array.side, array.side) for line in array.spice())
+    assert schematic_units(name) == drawn
 
 
 # STUDY VARIANTS
@@ -154,7 +165,7 @@ def test_straps_stay_apart(tmp_path):
 @pytest.mark.parametrize("changes, error, message", [
     ({"rows": 4, "columns": 4}, PatternError, "cannot be centred"),
     ({"side": 7.793}, cap_array.CapArrayError, "off the 5 nm grid"),
-    ({"side": 1.1}, cap_array.CapArrayError, "under the"),
+    ({"side": 1.14}, cap_array.CapArrayError, "under the"),
     ({"side": 75.05}, cap_array.CapArrayError, "area limit"),
     ({"side": "7.795"}, cap_array.CapArrayError, "must be a number"),
     ({"nets": {"A": "C1"}}, cap_array.CapArrayError, "must name a net"),
@@ -177,7 +188,9 @@ def test_part_that_cannot_reach_its_strap_is_refused(tmp_path):
         build(tmp_path, counts={"A": 2, "B": 7}, rows=3, columns=3, sides={"A": "top", "B": "bottom"})
 
 
-def test_largest_unit_within_the_area_limit(tmp_path):
+def test_unit_side_limits(tmp_path):
     cap_array.check_side(75.0)
-    with pytest.raises(cap_array.CapArrayError):
-        cap_array.check_side(75.005)
+    cap_array.check_side(1.145)
+    for side in (75.005, 1.14):
+        with pytest.raises(cap_array.CapArrayError):
+            cap_array.check_side(side)

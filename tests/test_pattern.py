@@ -189,7 +189,7 @@ def test_capacitor_array_spare_cells_are_dummies_at_the_corners():
     ({"A": 8, "B": 3}, 3, 4, "B with 3 units cannot be centred"),
     ({"A": 3, "B": 3}, 3, 3, "A with 3 units and B with 3 units cannot all be centred"),
     ({"A": 10, "B": 3}, 3, 3, "13 units do not fit a 3 x 3 array"),
-    ({"A": 14, "B": 3}, 3, 5, "17 units do not fit a 3 x 5 array"),
+    ({"A": 13, "B": 3}, 3, 5, "16 units do not fit a 3 x 5 array"),
 ])
 def test_capacitor_array_refused(counts, rows, columns, message):
     with pytest.raises(PatternError, match=message):
