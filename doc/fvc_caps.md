@@ -27,17 +27,17 @@ D D D D D D D
 
   A is C1, B is C2, D a dummy with both plates at VSS.
 - Bottom plate. One Metal5 sheet at VSS lies under every unit. A ptap ring around the array, tied to the sheet by via stacks, holds the substrate at VSS.
-- Shield. A TopMetal1 mesh at VSS surrounds every active plate at 1.525 um from its MIM edge and covers the dummy units, whose plates it ties to VSS. TopVia1 cuts join it to the Metal5 sheet where its lines cross. Without the mesh, plates at TopMetal1's least space would couple about 0.62 fF per facing edge (the kit's Magic sidewall rule for TopMetal1, 162.172 aF/um over a spacing plus 0.343 um, along a 7.56 um plate). An edge facing a dummy adds that to VSS, while an edge facing the other device carries no current in caps_ac. In this pattern C1 faces dummies on 14 edges and C2 on 2, which would read C1:C2 about 0.5% high. With the mesh every active plate sees VSS on four sides at the same distance, and the unit pitch grows from 9.205 to 12.485 um.
+- Shield. A TopMetal1 mesh at VSS surrounds every active plate at 1.525 um from its MIM edge and covers the dummy units, whose plates it ties to VSS. TopVia1 cuts join it to the Metal5 sheet where its lines cross. Without the mesh, plates at TopMetal1's least space would couple about 0.62 fF per facing edge (by hand from the kit's Magic sidewall rule for TopMetal1, 162.172 aF/um over a spacing plus 0.343 um, along a 7.56 um plate). An edge facing a dummy adds that to VSS, while an edge facing the other device carries no current in caps_ac. In this pattern C1 faces dummies on 14 edges and C2 on 2, which would read C1:C2 about 0.5% high. With the mesh every active plate sees VSS on four sides at the same distance, and the unit pitch grows from 9.205 to 12.485 um.
 - Top-plate wiring. TopMetal2 links join neighbouring units of one device, along columns first, so that each device's columns become its buses. The parts of a device join on a strap over the ring row, C2 at the top and C1 at the bottom, and each strap carries the device's pin to the array's edge. The C1 and C2 column buses run 10.485 um apart with a mesh line between them. The C1 strap passes under C2's lowest unit with a mesh line between them.
-- Size. 88.6 x 63.7 um with the tap ring (5639 um2 in signoff's figures), against the plan's estimate of 70 x 50 um. The mesh sets the pitch.
+- Size. 88.6 x 63.7 um with the tap ring (5639 um2 in the CI sign-off run of 7141e13), against the plan's estimate of 70 x 50 um. The mesh sets the pitch.
 
 ### Unit size
 
-The plan asks for the whole C1 net to be 1.00 pF at tt, so that the trim code sits near mid-scale. The converter's switch junctions are not drawn yet, and layout/fvc_caps.py takes them as 26 fF, which leaves 974 fF for the units and their wiring. At 7.795 um the extracted C1 reads 974.03 fF at tt.
+The plan asks for the whole C1 net to be 1.00 pF at tt, so that the trim code sits near mid-scale. The converter's switch junctions are not drawn yet, and layout/fvc_caps.py takes them as 26 fF, which leaves 974 fF for the units and their wiring. At 7.795 um the extracted C1 reads 974.03 fF at tt in the CI sign-off run of 7141e13.
 
 ## cint design
 
-Four units of 40.7 um in 2 x 2, since one cap_cmim stops at 8 pF. There are no dummies and no mesh, since a 10% spread of CINT with the cap corner is in the plan. TopMetal2 links join the four plates and carry VCNTL to the top edge. A ptap ring ties the substrate to VSS. The cell is 85.1 x 85.1 um (7247 um2), as the plan estimated.
+Four units of 40.7 um in 2 x 2, since one cap_cmim stops at 8 pF. There are no dummies and no mesh, since a 10% spread of CINT with the cap corner is in the plan. TopMetal2 links join the four plates and carry VCNTL to the top edge. A ptap ring ties the substrate to VSS. The cell is 85.1 x 85.1 um (7247 um2 in the same run), as the plan estimated.
 
 ## Sign-off benches
 
