@@ -8,9 +8,6 @@ from tayprim import guard, pdk, route
 
 KINDS = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
 FINGER_GRID = 10  # nm; the PCell drops contacts from fingers off this grid
-# The kit's PCell form stops L at 10 um (maxL), but its PCells draw longer gates that the kit's DRC
-# and signoff's LVS accept (an nmosHV of 1 um x 16 um passed both). Bias devices of cfc_ota need 20 um.
-LONGEST_GATE = 20.0  # um
 
 
 class DeviceError(ValueError):
@@ -27,6 +24,8 @@ class Mos:
     active: db.Box
     source_drain: list = field(default_factory=list)
     gates: list = field(default_factory=list)
+    stack: int = 1
+    inner: list = field(default_factory=list)
 
     @property
     def model(self):
@@ -35,6 +34,10 @@ class Mos:
     @property
     def width(self):
         return round(self.finger_width * self.fingers, 6)
+
+    @property
+    def gate_length(self):
+        return round(self.length / self.stack, 6)
 
 
 # CHECKS
@@ -55,7 +58,8 @@ def kit_limit(kind, name):
     return parameters[key]
 
 
-def check_mos(kind, finger_width, length, fingers):
+def check_mos(kind, finger_width, length, fingers, stack=1):
+    """Refuses a device the kit's PCell can't draw; length is the whole channel of a stack."""
     if kind not in KINDS:
         raise DeviceError(f"kind must be one of {sorted(KINDS)}, not {kind!r}")
     for name, value in (("finger_width", finger_width), ("length", length)):
@@ -63,6 +67,8 @@ def check_mos(kind, finger_width, length, fingers):
             raise DeviceError(f"{name} must be a number of um, not {value!r}")
     if isinstance(fingers, bool) or not isinstance(fingers, int):
         raise DeviceError(f"fingers must be an integer, not {fingers!r}")
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        raise DeviceError(f"stack must be a positive integer of units in series, not {stack!r}")
     width_nm = finger_width * 1000
     if abs(width_nm - round(width_nm / FINGER_GRID) * FINGER_GRID) > 1e-6:
         raise DeviceError(f"finger width {finger_width} um is not a multiple of {FINGER_GRID} nm")
@@ -70,17 +76,33 @@ def check_mos(kind, finger_width, length, fingers):
     maximum_width = _kit_length(kit_limit(kind, "maxW"))
     if not minimum_width - 1e-9 <= finger_width <= maximum_width + 1e-9:
         raise DeviceError(f"finger width {finger_width} um is outside {minimum_width} to {maximum_width} um")
-    length_nm = length * 1000
     grid_nm = pdk.rule("grid") * 1000
-    if abs(length_nm - round(length_nm / grid_nm) * grid_nm) > 1e-6:
-        raise DeviceError(f"length {length} um is off the {grid_nm:g} nm grid")
+    gate_nm = length * 1000 / stack
+    if abs(gate_nm - round(gate_nm / grid_nm) * grid_nm) > 1e-6:
+        if stack == 1:
+            raise DeviceError(f"length {length} um is off the {grid_nm:g} nm grid")
+        raise DeviceError(f"length {length} um in {stack} units gives gates of {gate_nm / 1000:g} um, "
+                          f"off the {grid_nm:g} nm grid")
+    gate = gate_nm / 1000
     minimum_length = _kit_length(kit_limit(kind, "minL"))
-    maximum_length = max(_kit_length(kit_limit(kind, "maxL")), LONGEST_GATE)
-    if not minimum_length - 1e-9 <= length <= maximum_length + 1e-9:
-        raise DeviceError(f"length {length} um is outside {minimum_length} to {maximum_length} um")
+    maximum_length = _kit_length(kit_limit(kind, "maxL"))
+    if gate > maximum_length + 1e-9:
+        if stack == 1:
+            raise DeviceError(f"length {length} um is over the kit's maxL of {maximum_length} um; draw it as a "
+                              f"stack of {math.ceil(length / maximum_length - 1e-9)} or more units in series")
+        raise DeviceError(f"length {length} um in {stack} units gives gates of {gate:g} um, over the kit's maxL "
+                          f"of {maximum_length} um")
+    if gate < minimum_length - 1e-9:
+        if stack == 1:
+            raise DeviceError(f"length {length} um is outside {minimum_length} to {maximum_length} um")
+        raise DeviceError(f"length {length} um in {stack} units gives gates of {gate:g} um, under the kit's "
+                          f"minL of {minimum_length} um")
     maximum_fingers = int(kit_limit(kind, "maxNG"))
     if not 1 <= fingers <= maximum_fingers:
         raise DeviceError(f"fingers must be 1 to {maximum_fingers}, not {fingers}")
+    if fingers * stack > maximum_fingers:
+        raise DeviceError(f"{fingers} fingers of {stack} units need {fingers * stack} gates, "
+                          f"over the kit's {maximum_fingers}")
 
 
 # GATE CONTACT GEOMETRY
@@ -104,6 +126,7 @@ def gate_pad_size():
 # PLACEMENT
 
 def _pcell(layout, kind, finger_width, length, fingers):
+    """The kit's device of fingers gates, each length long; w is the PCell's total over all fingers."""
     pdk.load_library()
     name = KINDS[kind][0]
     parameters = {"w": f"{finger_width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)}
@@ -113,10 +136,15 @@ def _pcell(layout, kind, finger_width, length, fingers):
     return cell
 
 
-def mos(layout, kind, finger_width, length, fingers=1):
-    check_mos(kind, finger_width, length, fingers)
+def mos(layout, kind, finger_width, length, fingers=1, stack=1):
+    """A device of fingers in parallel. With stack N each finger is N gates in series on one active,
+    each length / N long, all on one gate strap; the diffusions between them take no wiring."""
+    check_mos(kind, finger_width, length, fingers, stack)
+    gates_drawn = fingers * stack
     name = f"{kind}_w{round(finger_width * 1000)}_l{round(length * 1000)}_f{fingers}"
-    pcell = _pcell(layout, kind, finger_width, length, fingers)
+    if stack > 1:
+        name += f"_stack{stack}"
+    pcell = _pcell(layout, kind, finger_width, length / stack, gates_drawn)
     cell = layout.cell(name) or layout.create_cell(name)
     fresh = cell.is_empty()
     if fresh:
@@ -129,9 +157,11 @@ def mos(layout, kind, finger_width, length, fingers=1):
     active = db.Region(pcell.shapes(pdk.layer(layout, "Activ"))).merged().bbox()
     strips = [box for box in boxes("Metal1") if box.height() >= active.height()]
     fingers_poly = [box for box in boxes("GatPoly") if box.bottom < active.bottom]
-    if len(strips) != fingers + 1 or len(fingers_poly) != fingers:
+    if len(strips) != gates_drawn + 1 or len(fingers_poly) != gates_drawn:
         raise pdk.PdkError(f"{KINDS[kind][0]} drew {len(strips)} strips and {len(fingers_poly)} gates "
-                           f"for {fingers} fingers")
+                           f"for {gates_drawn} gates")
+    outer = strips[::stack]
+    inner = [strip for index, strip in enumerate(strips) if index % stack]
 
     # gate strap, contacts and pads
     contact_bottom, contact_top = gate_contact_rows()
@@ -148,6 +178,13 @@ def mos(layout, kind, finger_width, length, fingers=1):
         pad_top = contact_top + pdk.rule_dbu("M1_c1")
         gates.append(db.Box(middle - pad_width // 2, pad_top - pad_height, middle + pad_width // 2, pad_top))
     if fresh:
+        # inner strips take no wiring, so a narrow finger leaves their Metal1 under the minimum area
+        least = pdk.rule("M1_d") / pdk.DBU ** 2
+        for strip in inner:
+            if strip.area() < least:
+                height = pdk.snap_up(math.ceil(least / strip.width()))
+                cell.shapes(pdk.layer(layout, "Metal1")).insert(
+                    db.Box(strip.left, strip.bottom, strip.right, strip.bottom + height))
         cell.shapes(pdk.layer(layout, "GatPoly")).insert(strap)
         for pad in gates:
             cell.shapes(pdk.layer(layout, "Metal1")).insert(pad)
@@ -161,7 +198,7 @@ def mos(layout, kind, finger_width, length, fingers=1):
             margin = active.bottom - well.bottom
             cell.shapes(pdk.layer(layout, "NWell")).insert(
                 well + db.Box(well.left, strap.bottom - margin, well.right, well.top))
-    return Mos(cell, kind, finger_width, length, fingers, active, strips, gates)
+    return Mos(cell, kind, finger_width, length, fingers, active, outer, gates, stack, inner)
 
 
 # MATCHED GROUPS
@@ -197,6 +234,11 @@ class Group:
     units: list = field(default_factory=list)
     buses: dict = field(default_factory=dict)
     straps: list = field(default_factory=list)
+    stack: int = 1
+
+    @property
+    def gate_length(self):
+        return round(self.length / self.stack, 6)
 
     def count(self, label):
         return sum(1 for unit in self.units if unit.label == label)
@@ -223,13 +265,14 @@ def check_pattern(pattern, labels):
         raise DeviceError(f"devices {missing} have no unit in the pattern")
 
 
-def matched_group(layout, name, kind, finger_width, length, pattern, nets, supply, gate_space=None):
+def matched_group(layout, name, kind, finger_width, length, pattern, nets, supply, gate_space=None, stack=1):
     """Units of one finger in rows, every unit the same way round (source left).
 
     nets maps each label to (drain, gate, source); dummies have all three on supply.
     Above each row run the Metal2 buses of its source and drain nets, below it those of its gates.
+    With stack N every unit is N gates in series, length / N each.
     """
-    check_mos(kind, finger_width, length, 1)
+    check_mos(kind, finger_width, length, 1, stack)
     _net_name(name, "group name")
     supply = _net_name(supply, "supply")
     for label, triple in nets.items():
@@ -239,13 +282,13 @@ def matched_group(layout, name, kind, finger_width, length, pattern, nets, suppl
             _net_name(net, f"{what} of {label}")
     check_pattern(pattern, nets)
 
-    unit = mos(layout, kind, finger_width, length, 1)
+    unit = mos(layout, kind, finger_width, length, 1, stack)
     cell_name = f"{name}_units"
     if layout.cell(cell_name) is not None:
         raise DeviceError(f"the layout already holds a cell {cell_name}")
     cell = layout.create_cell(cell_name)
     group = Group(name, cell, kind, finger_width, length, [list(row) for row in pattern],
-                  {label: tuple(triple) for label, triple in nets.items()}, supply)
+                  {label: tuple(triple) for label, triple in nets.items()}, supply, stack=stack)
 
     metal1, metal2 = pdk.layer(layout, "Metal1"), pdk.layer(layout, "Metal2")
     bus_width, bus_pitch = route.wire_width("Metal2"), route.track_pitch("Metal2")
@@ -297,7 +340,11 @@ def matched_group(layout, name, kind, finger_width, length, pattern, nets, suppl
             x = column * pitch
             cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(x, y)))
             group.units.append(Unit(item, row_index, column, db.Point(x, y), source, drain, gate))
-            for strip, net in ((source_strip, source), (drain_strip, drain)):
+            strips = [(source_strip, source), (drain_strip, drain)]
+            if item == DUMMY:
+                # a dummy stack's inner diffusions go to supply too, so that LVS drops it as shorted
+                strips += [(strip, supply) for strip in unit.inner]
+            for strip, net in strips:
                 centre = x + strip.center().x
                 cell.shapes(metal1).insert(db.Box(x + strip.left, y + strip.top, x + strip.right, strip_y[net]))
                 route.via_stack(cell, centre, strip_y[net], "Metal1", "Metal2")
@@ -360,19 +407,34 @@ class Primitive:
         return self.group.supply
 
     def devices(self):
-        """One row per matched device: its merged size and nets, dummies left out."""
+        """One row per matched device: its merged size and nets, dummies left out; l is a stack's whole channel."""
         rows = []
         for label, (drain, gate, source) in self.group.nets.items():
             fingers = self.group.count(label)
             rows.append({"label": label, "drain": drain, "gate": gate, "source": source, "body": self.supply,
                          "model": KINDS[self.group.kind][1], "w": round(self.group.finger_width * fingers, 6),
-                         "l": self.group.length, "ng": fingers})
+                         "l": self.group.length, "ng": fingers, "stack": self.group.stack})
         return rows
 
     def spice(self, prefix=None):
+        """Instance lines; a stacked device is one chain per finger, its inner nodes named after the chain."""
         prefix = prefix or self.name
-        return [f"X{prefix}_{row['label']} {row['drain']} {row['gate']} {row['source']} {row['body']} "
-                f"{row['model']} w={row['w']:g}u l={row['l']:g}u ng={row['ng']} m=1" for row in self.devices()]
+        lines = []
+        for row in self.devices():
+            head = f"X{prefix}_{row['label']}"
+            tail = f"{row['body']} {row['model']}"
+            if row["stack"] == 1:
+                lines.append(f"{head} {row['drain']} {row['gate']} {row['source']} {tail} "
+                             f"w={row['w']:g}u l={row['l']:g}u ng={row['ng']} m=1")
+                continue
+            size = f"w={self.group.finger_width:g}u l={self.group.gate_length:g}u ng=1 m=1"
+            for chain in range(1, row["ng"] + 1):
+                joints = [f"{prefix}_{row['label']}_{chain}_{joint}" for joint in range(1, row["stack"])]
+                ends = [row["source"]] + joints + [row["drain"]]
+                for position in range(1, row["stack"] + 1):
+                    lines.append(f"{head}_{chain}_{position} {ends[position]} {row['gate']} {ends[position - 1]} "
+                                 f"{tail} {size}")
+        return lines
 
 
 def group_property(name, ring_kind, net):

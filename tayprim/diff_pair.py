@@ -1,7 +1,8 @@
 from tayprim import devices, pattern
 from tayprim.devices import DeviceError
 
-# R3 of the design review: one finger 20% wider must move a side's merged width by 2% or more
+# One finger 20% wider must move its side's merged width by 2% or more, twice signoff's 1% LVS
+# tolerance on sizes, so that LVS catches a single wrong finger.
 MAX_FINGERS_PER_SIDE = 10
 ORDERS = ("ABBA", "2d")
 NET_KEYS = ("gate_a", "gate_b", "drain_a", "drain_b", "source", "supply")
@@ -16,8 +17,11 @@ def default_nets(kind):
 
 
 def diff_pair(layout, name, kind, finger_width, length, fingers_per_side, order="ABBA", dummies=1,
-              nets=None, rows=2):
-    """Differential pair of one-finger units, side A and side B, with dummies at both row ends and a tap ring."""
+              nets=None, rows=2, stack=1):
+    """Differential pair of one-finger units, side A and side B, with dummies at both row ends and a tap ring.
+
+    With stack N each unit is N gates of length / N in series.
+    """
     if kind not in devices.KINDS:
         raise DeviceError(f"kind must be one of {sorted(devices.KINDS)}, not {kind!r}")
     if isinstance(fingers_per_side, bool) or not isinstance(fingers_per_side, int) or fingers_per_side < 1:
@@ -41,5 +45,5 @@ def diff_pair(layout, name, kind, finger_width, length, fingers_per_side, order=
     unit_nets = {"A": (chosen["drain_a"], chosen["gate_a"], chosen["source"]),
                  "B": (chosen["drain_b"], chosen["gate_b"], chosen["source"])}
     group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"],
-                                  gate_space=GATE_BUS_SPACE)
+                                  gate_space=GATE_BUS_SPACE, stack=stack)
     return devices.primitive(layout, group)

@@ -12,11 +12,11 @@ def default_nets(kind, labels):
 
 
 def mirror(layout, name, kind, finger_width, length, ratio, pattern="interdigitated", dummies=1, nets=None,
-           rows=2):
+           rows=2, stack=1):
     """Current mirror of one-finger units in the integer ratio given, all gates on one net.
 
     Device A is the first ratio entry; the diode connection of the reference comes from the nets,
-    for example {"gate": "IREF", "drain_a": "IREF"}.
+    for example {"gate": "IREF", "drain_a": "IREF"}. With stack N each unit is N gates of length / N in series.
     """
     if kind not in devices.KINDS:
         raise DeviceError(f"kind must be one of {sorted(devices.KINDS)}, not {kind!r}")
@@ -38,5 +38,6 @@ def mirror(layout, name, kind, finger_width, length, ratio, pattern="interdigita
     except patterns.PatternError as error:
         raise DeviceError(f"no {pattern} pattern for ratio {ratio!r}: {error}") from error
     unit_nets = {label: (chosen[f"drain_{label.lower()}"], chosen["gate"], chosen["source"]) for label in counts}
-    group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"])
+    group = devices.matched_group(layout, name, kind, finger_width, length, units, unit_nets, chosen["supply"],
+                                  stack=stack)
     return devices.primitive(layout, group)

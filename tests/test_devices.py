@@ -71,7 +71,7 @@ def test_mos_reuses_its_cell():
     (("nmos", 0.29, 1.0, 1), "outside"),
     (("nmos", 10.01, 1.0, 1), "outside"),
     (("nmos", 1.0, 0.44, 1), "outside"),
-    (("pmos", 1.0, 20.005, 1), "outside"),
+    (("pmos", 1.0, 10.005, 1), "over the kit's maxL"),
     (("pmos", 1.0, 0.402, 1), "grid"),
     (("nmos", 1.0, 1.0, 0), "fingers"),
     (("nmos", 1.0, 1.0, 1.5), "integer"),
@@ -88,11 +88,85 @@ def test_mos_accepts_the_limits():
     assert devices.mos(layout, "pmos", 0.31, 0.4, 2).active.height() == 310
 
 
+# STACKS
+
+def gates_read_back(cell, tmp_path):
+    """Gate lengths (um) of a cell written to GDS and read again, left to right."""
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell.name)
+    poly = db.Region(top.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
+    active = db.Region(top.begin_shapes_rec(pdk.layer(layout, "Activ")))
+    gates = sorted((poly & active).merged().each(), key=lambda polygon: polygon.bbox().left)
+    return [round(polygon.bbox().width() * pdk.DBU, 4) for polygon in gates]
+
+
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_mos_draws_gates_longer_than_the_kit_form_allows(kind):
+def test_length_past_max_is_refused_without_a_stack(kind):
+    maximum = devices._kit_length(devices.kit_limit(kind, "maxL"))
+    devices.mos(pdk.new_layout(), kind, 1.0, maximum, 1)
+    with pytest.raises(devices.DeviceError, match="over the kit's maxL of 10.0 um; draw it as a stack of 2"):
+        devices.mos(pdk.new_layout(), kind, 1.0, maximum + 0.005, 1)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_length_past_max_is_drawn_as_a_stack(kind, tmp_path):
     layout = pdk.new_layout()
-    assert devices._kit_length(devices.kit_limit(kind, "maxL")) < devices.LONGEST_GATE
-    device = devices.mos(layout, kind, 1.0, devices.LONGEST_GATE, 1)
-    poly = db.Region(device.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
-    gate = poly & db.Region(device.active)
-    assert gate.count() == 1 and gate.bbox().width() == pdk.to_dbu(devices.LONGEST_GATE)
+    device = devices.mos(layout, kind, 1.0, 10.005, 1, stack=3)
+    assert gates_read_back(device.cell, tmp_path) == [3.335] * 3
+    assert device.gate_length == pytest.approx(3.335) and device.length == pytest.approx(10.005)
+    assert len(device.source_drain) == 2 and len(device.inner) == 2 and len(device.gates) == 3
+
+
+def test_stack_units_read_back_from_gds(tmp_path):
+    layout = pdk.new_layout()
+    device = devices.mos(layout, "nmos", 1.0, 16.0, 2, stack=2)
+    assert gates_read_back(device.cell, tmp_path) == [8.0] * 4
+    lefts = [box.left for box in device.source_drain]
+    assert len(lefts) == 3 and lefts == sorted(lefts)
+    # outer strips are the first, third and fifth of the PCell's five
+    for inner, (left, right) in zip(device.inner, zip(device.source_drain, device.source_drain[1:])):
+        assert left.right < inner.left and inner.right < right.left
+    poly = db.Region(device.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly"))).merged()
+    assert poly.count() == 1, "one strap joins all four gates"
+
+
+def test_stack_at_both_ends_of_the_range():
+    layout = pdk.new_layout()
+    assert devices.mos(layout, "pmos", 1.0, 20.0, 1, stack=2).gate_length == pytest.approx(10.0)
+    assert devices.mos(layout, "nmos", 1.0, 0.9, 1, stack=2).gate_length == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("arguments, stack, message", [
+    (("pmos", 1.0, 20.01, 1), 2, "gates of 10.005 um, over the kit's maxL"),
+    (("nmos", 1.0, 0.89, 1), 2, "gates of 0.445 um, under the kit's minL"),
+    (("nmos", 1.0, 10.0, 1), 3, "off the 5 nm grid"),
+    (("nmos", 1.0, 16.0, 51), 2, "need 102 gates, over the kit's 100"),
+    (("nmos", 1.0, 16.0, 1), 0, "stack must be a positive integer"),
+    (("nmos", 1.0, 16.0, 1), -2, "stack must be a positive integer"),
+    (("nmos", 1.0, 16.0, 1), 1.5, "stack must be a positive integer"),
+    (("nmos", 1.0, 16.0, 1), "2", "stack must be a positive integer"),
+    (("nmos", 1.0, 16.0, 1), True, "stack must be a positive integer"),
+    (("nmos", 1.0, 16.0, 1), None, "stack must be a positive integer"),
+])
+def test_mos_refuses_bad_stacks(arguments, stack, message):
+    with pytest.raises(devices.DeviceError, match=message):
+        devices.mos(pdk.new_layout(), *arguments, stack=stack)
+
+
+def test_fingers_times_stack_at_the_gate_limit():
+    device = devices.mos(pdk.new_layout(), "nmos", 0.3, 1.0, 50, stack=2)
+    assert len(device.gates) == 100
+
+
+def test_narrow_stack_inner_strips_meet_metal1_area():
+    layout = pdk.new_layout()
+    device = devices.mos(layout, "nmos", 0.3, 2.0, 1, stack=4)
+    metal = db.Region(device.cell.begin_shapes_rec(pdk.layer(layout, "Metal1"))).merged()
+    for strip in device.inner:
+        piece = metal.interacting(db.Region(strip))
+        assert piece.count() == 1
+        assert piece.area() * pdk.DBU ** 2 >= pdk.rule("M1_d") - 1e-9
+        assert piece.bbox().bottom == strip.bottom, "grown upwards, away from the gate pads"

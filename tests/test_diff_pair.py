@@ -241,3 +241,22 @@ def test_gate_buses_keep_their_space():
     gap = max(first.bottom, second.bottom) - min(first.top, second.top)
     assert gap >= pdk.to_dbu(diff_pair.GATE_BUS_SPACE)
     assert gap < pdk.to_dbu(diff_pair.GATE_BUS_SPACE) + pdk.rule_dbu("Mn_a")
+
+
+# STACKS
+
+def test_stacked_pair():
+    layout = pdk.new_layout()
+    pair = diff_pair.diff_pair(layout, "pair_long", "pmos", 1.0, 12.0, 2, "ABBA", 1, PAIR_NETS, stack=2)
+    check_primitive(pair, ["INP", "INN", "OUTN", "OUTP", "TAIL", "VDD"])
+    assert gates_on_active(pair) == 2 * 6
+    lines = pair.spice()
+    assert len(lines) == 8 and all("l=6u ng=1" in line for line in lines)
+    assert lines[0] == "Xpair_long_A_1_1 pair_long_A_1_1 INP TAIL VDD sg13_hv_pmos w=1u l=6u ng=1 m=1"
+
+
+def test_pair_refuses_a_long_gate_without_a_stack():
+    with pytest.raises(devices.DeviceError, match="over the kit's maxL"):
+        diff_pair.diff_pair(pdk.new_layout(), "pair", "pmos", 1.0, 12.0, 2)
+    with pytest.raises(devices.DeviceError, match="stack must be a positive integer"):
+        diff_pair.diff_pair(pdk.new_layout(), "pair", "pmos", 1.0, 12.0, 2, stack="two")
