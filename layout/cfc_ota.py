@@ -15,6 +15,7 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS")
 # DEVICE TABLE
 # The layout keeps its own copy of the sizes and nets; LVS compares it with xschem/cfc_ota.sch.
 # Lengths in um. Each device is (letter, units, (drain, gate, source)), one finger per unit.
+# A group with a stack draws each unit as that many gates in series, each length / stack long.
 
 # At most 10 fingers a side, so that one finger 20% wider moves its side's merged width by 2% or more,
 # twice signoff's 1% LVS tolerance.
@@ -24,7 +25,7 @@ INPUT_NETS = {"gate_a": "INP", "gate_b": "INN", "drain_a": "FOLD_A", "drain_b": 
 
 GROUPS = {
     "sink": {
-        "kind": "nmos", "finger_width": 1.0, "length": 16.0, "rows": 4,
+        "kind": "nmos", "finger_width": 1.0, "length": 16.0, "stack": 2, "rows": 4,
         "devices": {
             "sink_a": ("A", 4, ("FOLD_A", "BIAS_N", "VSS")),
             "sink_b": ("B", 4, ("FOLD_B", "BIAS_N", "VSS")),
@@ -63,7 +64,7 @@ GROUPS = {
         },
     },
     "ibias_mirror": {
-        "kind": "pmos", "finger_width": 1.0, "length": 20.0,
+        "kind": "pmos", "finger_width": 1.0, "length": 20.0, "stack": 2,
         # seven units have no common centroid in two rows; A and B share one, C sits half a pitch off
         "pattern": [["D", "A", "B", "C", "A", "D"], ["D", "A", "D", "B", "A", "D"]],
         "devices": {
@@ -99,7 +100,7 @@ GROUPS = {
         "devices": {"start_kick": ("A", 1, ("BIAS_P", "START", "VSS"))},
     },
     "bias_cascode": {
-        "kind": "nmos", "finger_width": 0.5, "length": 16.0,
+        "kind": "nmos", "finger_width": 0.5, "length": 16.0, "stack": 2,
         "pattern": [["A"]],
         "devices": {"bias_ncasc": ("A", 1, ("CASC_N", "CASC_N", "VSS"))},
     },
@@ -136,7 +137,8 @@ def group_pattern(spec):
 def group_block(layout, name, spec):
     nets = {letter: triple for letter, _, triple in spec["devices"].values()}
     group = devices.matched_group(layout, name, spec["kind"], spec["finger_width"], spec["length"],
-                                  group_pattern(spec), nets, devices.SUPPLIES[spec["kind"]])
+                                  group_pattern(spec), nets, devices.SUPPLIES[spec["kind"]],
+                                  stack=spec.get("stack", 1))
     for device, (letter, count, _) in spec["devices"].items():
         if group.count(letter) != count:
             raise LayoutError(f"{name}: {device} has {group.count(letter)} units in the pattern, not {count}")

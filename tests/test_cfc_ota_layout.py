@@ -71,7 +71,7 @@ def test_port_check_misses_a_dropped_label(written, tmp_path):
 
 
 def test_input_pair_keeps_a_widened_finger_visible_to_lvs():
-    # R3: the planted fault widens one input finger by 20%; signoff's LVS tolerates 1%
+    # the planted fault widens one input finger by 20%; signoff's LVS tolerates 1%
     pair = load_generator().INPUT_PAIR
     merged = pair["finger_width"] * pair["fingers_per_side"]
     widened = merged - pair["finger_width"] + 1.2 * pair["finger_width"]
