@@ -18,6 +18,12 @@ _spec.loader.exec_module(cases)
 OK = "guard ring ok guard_top"
 FAIL = "guard ring FAIL guard_top"
 TOP_SIDE = "ring top side without contact (from -1.500,4.800 to 11.500,4.800 um)"
+SPLIT = "ring Metal1 split"
+LEFT_PIECE = "18 of 38 contacts on {} (first at -1.000,-2.100 um), expected VSS"
+RIGHT_PIECE = "20 of 38 contacts on {} (first at 5.000,-2.100 um), expected VSS"
+LOW_PIECE = "10 of 38 contacts on {} (first at 5.000,-2.100 um)"
+HIGH_PIECE = "10 on {} (first at 11.800,1.700 um), expected VSS"
+ISLAND = "1 of 38 contacts on an unlabelled net (first at {},-2.100 um), expected VSS"
 
 # case: expected lines per group
 EXPECTED = {
@@ -33,6 +39,23 @@ EXPECTED = {
     "no_contacts": [f"{FAIL} tail_mirror: ring has no contact"],
     "top_without_contacts": [f"{FAIL} tail_mirror: {TOP_SIDE}"],
     "top_without_metal": [f"{FAIL} tail_mirror: {TOP_SIDE}"],
+    "split_vss_vdd": [f"{FAIL} tail_mirror: {SPLIT}, {RIGHT_PIECE.format('net VDD')}"],
+    "split_vdd_vss": [f"{FAIL} tail_mirror: {SPLIT}, {LEFT_PIECE.format('net VDD')}"],
+    "split_vss_unlabelled": [f"{FAIL} tail_mirror: {SPLIT}, {RIGHT_PIECE.format('an unlabelled net')}"],
+    "split_unlabelled_vss": [f"{FAIL} tail_mirror: {SPLIT}, {LEFT_PIECE.format('an unlabelled net')}"],
+    "split_vss_vss": [f"{OK} tail_mirror: ptap ring on VSS"],
+    "split_vdd_unlabelled": [
+        f"{FAIL} tail_mirror: {SPLIT}, 18 of 38 contacts on net VDD (first at -1.000,-2.100 um), "
+        "20 on an unlabelled net (first at 5.000,-2.100 um), expected VSS",
+    ],
+    "split_three_vdd_unlabelled": [
+        f"{FAIL} tail_mirror: {SPLIT}, {LOW_PIECE.format('net VDD')}, {HIGH_PIECE.format('an unlabelled net')}",
+    ],
+    "split_three_unlabelled_vdd": [
+        f"{FAIL} tail_mirror: {SPLIT}, {LOW_PIECE.format('an unlabelled net')}, {HIGH_PIECE.format('net VDD')}",
+    ],
+    "split_island_left": [f"{FAIL} tail_mirror: {SPLIT}, {ISLAND.format('2.000')}"],
+    "split_island_right": [f"{FAIL} tail_mirror: {SPLIT}, {ISLAND.format('9.000')}"],
     "gap_4.995": [f"{OK} tail_mirror: ptap ring on VSS"],
     "gap_5.000": [f"{OK} tail_mirror: ptap ring on VSS"],
     "gap_5.005": [f"{FAIL} tail_mirror: ring contact gap over 5 um (5.005 um near 1.583,-1.800 um)"],

@@ -136,6 +136,16 @@ def rings_around(region, extent):
     return found
 
 
+def inner_point(polygon):
+    """A point inside polygon, its box centre when that lies inside."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    points = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
 def point_to_box(x, y, box):
     dx = max(box.left - x, 0, x - box.right)
     dy = max(box.bottom - y, 0, y - box.top)
@@ -277,8 +287,9 @@ class TopCheck:
             return False, f"no {group.tap} ring around the group"
         reasons = []
         for polygon, hole in rings:
-            contacts = [piece.bbox() for piece in self.contacts.inside(db.Region(polygon)).each()]
-            reason = contact_fault(hole, contacts, self.dbu) or self.net_fault(group, contacts[0].center())
+            pieces = list(self.contacts.inside(db.Region(polygon)).each())
+            contacts = [piece.bbox() for piece in pieces]
+            reason = contact_fault(hole, contacts, self.dbu) or self.net_fault(group, pieces)
             if reason is None:
                 return True, f"{group.tap} ring on {group.net}"
             reasons.append(reason)
@@ -294,17 +305,34 @@ class TopCheck:
         ]
         return all(not (tap & db.Region(strip)).is_empty() for strip in strips)
 
-    def net_fault(self, group, point):
+    def net_fault(self, group, contacts):
+        """Reason why some contact's Metal1 on the ring is not on the group's net, or None."""
         if self.netlist is None:
             self.extract()
-        net = self.netlist.probe_net(self.conductors[group.tap], point)
-        key = self.net_key(net)
-        names = sorted({text for text, pin in self.pins if key is not None and pin == key})
-        if names == [group.net]:
+
+        # contacts by the labels of their metal
+        by_names = {}
+        for contact in sorted(contacts, key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+            point = inner_point(contact)
+            key = self.net_key(self.netlist.probe_net(self.cont, point))
+            by_names.setdefault(self.pins.get(key, ()), []).append(point)
+        wrong = [(names, points) for names, points in by_names.items() if names != (group.net,)]
+        if not wrong:
             return None
-        if not names:
-            return "ring on an unlabelled net"
-        return f"ring on net {','.join(names)}, expected {group.net}"
+        if len(by_names) == 1:
+            names = wrong[0][0]
+            if not names:
+                return "ring on an unlabelled net"
+            return f"ring on net {','.join(names)}, expected {group.net}"
+
+        # ring metal in pieces on several nets
+        parts = []
+        for names, points in wrong:
+            count = f"{len(points)} of {len(contacts)} contacts" if not parts else f"{len(points)}"
+            net = f"net {','.join(names)}" if names else "an unlabelled net"
+            first = f"{points[0].x * self.dbu:.3f},{points[0].y * self.dbu:.3f}"
+            parts.append(f"{count} on {net} (first at {first} um)")
+        return f"ring Metal1 split, {', '.join(parts)}, expected {group.net}"
 
     # CONNECTIVITY
     def extract(self):
@@ -314,17 +342,12 @@ class TopCheck:
         def make(name):
             return netlist.make_layer(layout.layer(*layers[f"{name}.drawing"]), name)
 
-        activ, psd, nwell, cont = make("Activ"), make("pSD"), make("NWell"), make("Cont")
-        ptap = (activ & psd) - nwell
-        ntap = (activ & nwell) - psd
-        netlist.register(ptap, "ptap")
-        netlist.register(ntap, "ntap")
+        # Metal only. Tap diffusion would join a split ring's Metal1 pieces into one net.
+        cont = make("Cont")
         metals = [make(name) for name in METALS]
         vias = [make(name) for name in VIAS]
-        for layer in [ptap, ntap, cont] + metals + vias:
+        for layer in [cont] + metals + vias:
             netlist.connect(layer)
-        netlist.connect(ptap, cont)
-        netlist.connect(ntap, cont)
         netlist.connect(cont, metals[0])
         for index, via in enumerate(vias):
             netlist.connect(metals[index], via)
@@ -332,16 +355,16 @@ class TopCheck:
         netlist.extract_netlist()
 
         # pin texts on the metals
-        pins = []
+        texts = {}
         for name, metal in zip(METALS, metals):
             for shape in top.shapes(layout.layer(*layers[f"{name}.text"])).each():
                 if shape.is_text():
                     key = self.net_key(netlist.probe_net(metal, db.Point(shape.text.x, shape.text.y)))
                     if key is not None:
-                        pins.append((shape.text.string, key))
+                        texts.setdefault(key, set()).add(shape.text.string)
         self.netlist = netlist
-        self.conductors = {"ptap": ptap, "ntap": ntap}
-        self.pins = pins
+        self.cont = cont
+        self.pins = {key: tuple(sorted(names)) for key, names in texts.items()}
 
     @staticmethod
     def net_key(net):

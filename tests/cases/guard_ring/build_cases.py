@@ -94,7 +94,7 @@ class Case:
         return {"bottom": along_x, "top": along_x, "left": along_y, "right": along_y}
 
     def ring(self, cell, tap, inner=INNER, net="VSS", pin="Metal1", contacts=None, skip=(),
-             activ_slit=None, psd_slit=None, metal_skip=None):
+             activ_slit=None, psd_slit=None, metal_skip=None, metal_cuts=(), labels=()):
         x1, y1, x2, y2 = inner
         half = RING_WIDTH / 2
         activ = self.frame(inner, RING_WIDTH)
@@ -128,19 +128,26 @@ class Case:
         metal = self.frame(inner, RING_WIDTH)
         if metal_skip == "top":
             metal -= self.region((x1 - RING_WIDTH, y2, x2 + RING_WIDTH, y2 + RING_WIDTH))
+        for cut in metal_cuts:
+            metal -= self.region(cut)
         self.draw(cell, "Metal1", metal)
 
-        # pin on the left side, through the via stack up to its metal
+        # pin on the left side
         if net is not None:
-            x, y = x1 - half, (y1 + y2) / 2
-            stack = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-            vias = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-            for level in range(stack.index(pin)):
-                self.draw(cell, vias[level], (x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-                self.draw(cell, stack[level + 1], (x - 0.5, y - 0.5, x + 0.5, y + 0.5))
-            self.draw(cell, f"{pin}.drawing", (x - 0.3, y - 0.3, x + 0.3, y + 0.3))
-            cell.shapes(self.layer(pin, 2)).insert(db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
-            cell.shapes(self.layer(f"{pin}.text")).insert(db.DText(net, db.DTrans(x, y)))
+            self.label(cell, net, x1 - half, (y1 + y2) / 2, pin)
+        for label_net, x, y in labels:
+            self.label(cell, label_net, x, y)
+
+    def label(self, cell, net, x, y, pin="Metal1"):
+        """A pin at x, y through the via stack up to its metal."""
+        stack = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+        vias = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+        for level in range(stack.index(pin)):
+            self.draw(cell, vias[level], (x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+            self.draw(cell, stack[level + 1], (x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+        self.draw(cell, f"{pin}.drawing", (x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+        cell.shapes(self.layer(pin, 2)).insert(db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+        cell.shapes(self.layer(f"{pin}.text")).insert(db.DText(net, db.DTrans(x, y)))
 
     def write(self, folder, name):
         path = os.path.join(folder, f"{name}.gds")
@@ -242,6 +249,38 @@ BOTTOM_SLIT_X = 4.5
 ACTIV_SLIT = (BOTTOM_SLIT_X, INNER[1] - RING_WIDTH - 1.0, BOTTOM_SLIT_X + SLIT, INNER[1] + 0.1)
 PSD_SLIT = (BOTTOM_SLIT_X, INNER[1] - RING_WIDTH - 1.0, BOTTOM_SLIT_X + SLIT, INNER[1] + 1.0)
 
+# Metal1 cuts between contacts. Bottom and top cuts split the ring into a left and a right
+# piece, and the right cut splits the right piece again. The tap below stays whole.
+CUT_X = 4.5
+CUT_Y = 1.2
+METAL_CUT = 0.2
+BOTTOM_CUT = (CUT_X - METAL_CUT / 2, INNER[1] - RING_WIDTH, CUT_X + METAL_CUT / 2, INNER[1])
+TOP_CUT = (CUT_X - METAL_CUT / 2, INNER[3], CUT_X + METAL_CUT / 2, INNER[3] + RING_WIDTH)
+RIGHT_CUT = (INNER[2], CUT_Y - METAL_CUT / 2, INNER[2] + RING_WIDTH, CUT_Y + METAL_CUT / 2)
+RIGHT_X = INNER[2] + RING_WIDTH / 2
+RIGHT_LOW = (RIGHT_X, 0.2)
+RIGHT_HIGH = (RIGHT_X, 3.2)
+
+
+def split(left, right):
+    """Left piece labelled left by the usual pin, right piece labelled right, None for no label."""
+    labels = [] if right is None else [(right, *RIGHT_LOW)]
+    return ringed(net=left, metal_cuts=(BOTTOM_CUT, TOP_CUT), labels=labels)
+
+
+def split_three(low, high):
+    """Left piece on VSS, the right piece cut again into a low and a high piece."""
+    labels = [(net, *place) for net, place in ((low, RIGHT_LOW), (high, RIGHT_HIGH)) if net is not None]
+    return ringed(metal_cuts=(BOTTOM_CUT, TOP_CUT, RIGHT_CUT), labels=labels)
+
+
+def island(x):
+    """Metal1 of the one bottom contact at x cut free of the ring."""
+    cuts = [(edge - METAL_CUT / 2, INNER[1] - RING_WIDTH, edge + METAL_CUT / 2, INNER[1])
+            for edge in (x - 0.5, x + 0.5)]
+    return ringed(metal_cuts=cuts)
+
+
 CASES = {
     "intact_ptap": ringed(),
     "intact_ntap": ringed("tayprim_group input_pair ntap VDD", kind="pmos", tap="ntap", net="VDD"),
@@ -255,6 +294,16 @@ CASES = {
     "no_contacts": ringed(skip=SIDES),
     "top_without_contacts": ringed(skip=("top",)),
     "top_without_metal": ringed(metal_skip="top"),
+    "split_vss_vdd": split("VSS", "VDD"),
+    "split_vdd_vss": split("VDD", "VSS"),
+    "split_vss_unlabelled": split("VSS", None),
+    "split_unlabelled_vss": split(None, "VSS"),
+    "split_vss_vss": split("VSS", "VSS"),
+    "split_vdd_unlabelled": split("VDD", None),
+    "split_three_vdd_unlabelled": split_three("VDD", None),
+    "split_three_unlabelled_vdd": split_three(None, "VDD"),
+    "split_island_left": island(2.0),
+    "split_island_right": island(9.0),
     "gap_4.995": gap_case(4.995),
     "gap_5.000": gap_case(5.000),
     "gap_5.005": gap_case(5.005),
