@@ -1,6 +1,6 @@
 * per-device operating point table, appended to an op run
 echo "device ids_uA vds vdsat margin gm_uS gmb_uS gds_nS"
-foreach dev xminput_a xminput_b xmtail xmgen_diode xmgen_ratio xmstart_pullup xmibias_diode xmibias_ncasc xmload_a xmload_b xmload_casc_a xmload_casc_b xmen_inv_p xmoff_bias_p xmoff_ibias
+foreach dev xminput_a xminput_b xmtail xmgen_diode xmgen_ratio xmstart_pullup_1_1 xmstart_pullup_1_2 xmibias_diode_1_1 xmibias_diode_1_2 xmibias_ncasc_1_1 xmibias_ncasc_1_2 xmload_a xmload_b xmload_casc_a xmload_casc_b xmen_inv_p xmoff_bias_p xmoff_ibias
   let ids = 1e6*abs(@n.xota.{$dev}.nsg13_hv_pmos[ids])
   let vds = abs(@n.xota.{$dev}.nsg13_hv_pmos[vds])
   let vdss = abs(@n.xota.{$dev}.nsg13_hv_pmos[vdss])
@@ -10,7 +10,7 @@ foreach dev xminput_a xminput_b xmtail xmgen_diode xmgen_ratio xmstart_pullup xm
   let marg = vds - vdss
   echo "$dev $&ids $&vds $&vdss $&marg $&gmv $&gmbv $&gdsv"
 end
-foreach dev xmsink_a xmsink_b xmcasc_n_a xmcasc_n_b xmgen_sink_diode xmgen_sink xmstart_sense xmstart_kick xmbias_ncasc xmoff_out xmoff_bias_n xmoff_casc_n xmoff_start xmen_inv_n
+foreach dev xmsink_a_1_1 xmsink_a_1_2 xmsink_b_1_1 xmsink_b_1_2 xmcasc_n_a xmcasc_n_b xmgen_sink_diode_1_1 xmgen_sink_diode_1_2 xmgen_sink_1_1 xmgen_sink_1_2 xmstart_sense_1_1 xmstart_sense_1_2 xmstart_kick xmbias_ncasc_1_1 xmbias_ncasc_1_2 xmoff_out xmoff_bias_n xmoff_casc_n xmoff_start xmen_inv_n
   let ids = 1e6*abs(@n.xota.{$dev}.nsg13_hv_nmos[ids])
   let vds = abs(@n.xota.{$dev}.nsg13_hv_nmos[vds])
   let vdss = abs(@n.xota.{$dev}.nsg13_hv_nmos[vdss])

@@ -1,7 +1,8 @@
 * OTA power-down and start-up, follower into CINT
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
+.lib cornerMOShv.lib MOSCORNER
+.lib cornerRES.lib RESCORNER
 .include NETLIST
+.temp TEMPVAL
 vdd vdd 0 VDDSRC
 ven en 0 ENSRC
 ibias ibias 0 IBSRC
