@@ -25,7 +25,7 @@ INPUT_NETS = {"gate_a": "INP", "gate_b": "INN", "drain_a": "FOLD_A", "drain_b": 
 
 GROUPS = {
     "sink": {
-        "kind": "nmos", "finger_width": 1.0, "length": 16.0, "stack": 2, "rows": 4,
+        "kind": "nmos", "finger_width": 1.0, "length": 16.0, "stack": 2, "rows": 8,
         "devices": {
             "sink_a": ("A", 4, ("FOLD_A", "BIAS_N", "VSS")),
             "sink_b": ("B", 4, ("FOLD_B", "BIAS_N", "VSS")),
@@ -56,7 +56,7 @@ GROUPS = {
         },
     },
     "bias_p": {
-        "kind": "pmos", "finger_width": 4.0, "length": 2.0, "rows": 2,
+        "kind": "pmos", "finger_width": 4.0, "length": 2.0, "rows": 4,
         "devices": {
             "gen_diode": ("A", 4, ("BIAS_P", "BIAS_P", "VDD")),
             "gen_ratio": ("B", 16, ("BIAS_N", "BIAS_P", "GEN_SOURCE")),
@@ -65,8 +65,8 @@ GROUPS = {
     },
     "ibias_mirror": {
         "kind": "pmos", "finger_width": 1.0, "length": 20.0, "stack": 2,
-        # seven units have no common centroid in two rows; A and B share one, C sits half a pitch off
-        "pattern": [["D", "A", "B", "C", "A", "D"], ["D", "A", "D", "B", "A", "D"]],
+        # three rows of five put all three devices on one centroid
+        "pattern": [["D", "A", "B", "A", "D"], ["D", "D", "C", "D", "D"], ["D", "A", "B", "A", "D"]],
         "devices": {
             "ibias_diode": ("A", 4, ("IBIAS", "IBIAS", "VDD")),
             "ibias_ncasc": ("B", 2, ("CASC_N", "IBIAS", "VDD")),
@@ -110,13 +110,13 @@ GROUPS = {
 BIAS_RESISTOR = {"width": 0.5, "length": 36.0, "segments": 5, "ends": ("VDD", "GEN_SOURCE"), "supply": "VSS"}
 
 # FLOORPLAN
-# Rows from the bottom, blocks from the left. The long NMOS sinks take the bottom row and the long
-# PMOS mirror the top one. Row 1 holds the small NMOS cells and the resistor, then the small PMOS
-# cells, which sit under the PMOS row they wire to.
+# Rows from the bottom, blocks from the left. The sinks in eight rows and bias_p in four share the
+# bottom row, and the long PMOS mirror, in three rows of five, takes the top one and sets the width.
+# The small cells fill the two rows between.
 FLOORPLAN = [
-    ["sink", "bias_cascode"],
-    ["switches_n", "cascode_n", "startup", "bias_resistor", "load_cascode", "switches_p"],
-    ["input_pair", "bias_p", "load_mirror"],
+    ["sink", "bias_p"],
+    ["input_pair", "bias_resistor", "bias_cascode"],
+    ["load_mirror", "switches_n", "cascode_n", "startup", "load_cascode", "switches_p"],
     ["ibias_mirror"],
 ]
 

@@ -8,7 +8,7 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 |---|---|
 | pdk | the kit folder from `$PDK_ROOT`, the SG13_dev library, `rule(name)`, `layer(layout, name, purpose)` |
 | pattern | pure-Python placement: `interdigitated`, `common_centroid`, `centred_array`, `centroid`, `ratio_counts` |
-| devices | `mos` (one PCell with its gate joined and contacted), `matched_group`, `primitive` |
+| devices | `mos` (one PCell with its gate joined and contacted, optionally a series stack), `matched_group`, `primitive` |
 | guard | `ring`, a closed p+ or n+ tap ring with contacts all round |
 | diff_pair | a differential pair, ABBA or two-dimensional, dummies at both ends, at most 10 fingers a side |
 | mirror | a current mirror of any integer ratio, interdigitated or two-dimensional, with dummies |
@@ -22,6 +22,10 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 - A group's units sit in rows in the order that `pattern` gives. Dummies have gate, source and drain on the ring's supply, which signoff's LVS drops as shorted dummies.
 - Metal2 buses run above each row for sources and drains and below it for gates, one bus per net. A net with buses in several rows is joined by a Metal3 strap at the right.
 - One ThickGateOx shape covers a group, and for PMOS one NWell.
+- No gate is longer than the kit's maxL (10 um), since the kit states no model validity beyond it. `mos` refuses a longer one and names the stack it needs.
+- A longer device is a series stack. With `stack=N` each unit is one PCell of N gates, each L/N long, on one active area and one gate strap. Only the two outer strips are wired, and the diffusions between the gates take none, so a unit is one finger of N devices in series. Dummies wire their inner strips to the supply as well, so that LVS still drops them.
+- `matched_group`, `mirror` and `diff_pair` take `stack` and place and match a stacked unit as one device. `Primitive.spice()` writes a stacked device as one chain per finger, with the chain's inner nodes named after it.
+- The kit's PCell draws Metal1 on every strip. On a narrow finger an inner strip's Metal1 is under 0.09 um2, so `mos` extends it upwards to that area.
 - `primitive` puts the group's instance into a cell of its own and draws the ring beside it, never inside the group instance. NMOS groups get a ptap ring at VSS and PMOS groups an ntap ring at VDD. The supply buses tie to the ring, and the ports are labelled on Metal2.
 - Each group instance carries its record as GDS property 1 on the instance, `tayprim_group <name> <ptap|ntap> <net>`, which the guard-ring check reads.
 
@@ -55,6 +59,6 @@ doc/fvc_caps.md gives the reasons with figures.
 | type | a ptap is Activ under pSD outside NWell, an ntap is Activ in NWell without pSD, and the ring is of the type that the record names |
 | closed | the merged tap of that type has a hole that holds the group's Activ and GatPoly; a slit of one 5 nm grid step opens it |
 | contacted | every straight side of 1 um or more has a Cont of its own, and no stretch of the ring's inner edge longer than 5 um is without one |
-| net | the ring's Metal1, followed through vias up to TopMetal2, reaches a pin text equal to the record's net and no other |
+| net | the Metal1 over every contact of the ring, followed through vias up to TopMetal2 and never through the tap diffusion, reaches a pin text equal to the record's net and no other. A ring whose Metal1 is split between nets fails with the count and place of the contacts on each wrong net |
 
 A file that is missing or not GDS, a GDS with no group, a record that does not parse, or a missing kit layer table each fail with a line of their own.
