@@ -62,3 +62,5 @@ doc/fvc_caps.md gives the reasons with figures.
 | net | the Metal1 over every contact of the ring, followed through vias up to TopMetal2 and never through the tap diffusion, reaches a pin text equal to the record's net and no other. A ring whose Metal1 is split between nets fails with the count and place of the contacts on each wrong net |
 
 A file that is missing or not GDS, a GDS with no group, a record that does not parse, or a missing kit layer table each fail with a line of their own.
+
+The planted fault ring_metal_split cuts the Metal1 of the input pair's ring in cfc_ota at two places, so that 65 of its 263 contacts sit on a piece that reaches no supply while the tap stays closed. The check fails it with `ring Metal1 split`. The check as it stood at commit aab354a, which followed one contact and let the tap diffusion join the pieces, passed the same GDS.
