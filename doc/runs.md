@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole | 883462d | 2 | 389 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole | 7141e13 | 2 | 323 | exit 0, SIGNOFF OPEN |
 | the same, before the capacitor cells | 4f38160 | 2 | 288 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole | 39be88f | 2 | 275 | exit 0, SIGNOFF OPEN |
@@ -13,8 +14,10 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `signoff run signoff/cfc_loop.toml` after the build | 39be88f | 8 | 90 | SIGNOFF OPEN |
 | `bash .ci/run`, whole, before the OTA benches | 6101570 | 2 | 45 | exit 0, SIGNOFF OPEN |
 | `make gds`, cfc_ota's layout from source | 6101570 | 2 | 5.7 | 136.5 um x 74.7 um |
+| `make gds`, cfc_ota's layout from source, within the CI run | 883462d | 2 | 14.7 | 116.5 um x 83.6 um |
 
-- The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13).
+- The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d).
+- At 883462d the spec check took 294 s against 234 s at 39be88f. The stacks and the fold give the extracted OTA 193 devices against 130, 66 of them dummies against 27, and every OTA bench run takes longer (see Benches).
 - The capacitor cells add 35 s to CI, from the two runs of 4f38160 and 7141e13 made one after the other. The sign-off parts that grew are drc (19 to 29 s), lvs and pex (2 to 12 s each), spec (224 to 234 s) and faults (21 to 24 s), and the tests took 8 s more. An earlier run of 4f38160 took 219 s, so the machine's load moves a whole run by more than the cells add.
 - At 39be88f the sign-off run holds drc, lvs and pex of cfc_ota, the two planted faults and the OTA benches. The benches take most of it.
 
@@ -27,9 +30,14 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | ota_dc, 40 samples at five corners | 200 | 196 | 1.0 |
 | ota_ac, nine vcm and vout points at five corners | 45 | 149 | 3.3 |
 | ota_dc and ota_ac | 245 | 345 | |
+| ota_dc, stacked and folded cell | 200 | 354 | 1.8 |
+| ota_ac, stacked and folded cell | 45 | 255 | 5.7 |
+| ota_dc and ota_ac, the same cell before the stacks | 245 | 363 | |
 | caps_ac, five corners | 5 | 1.5 | 0.3 |
 | cint_ac, tt | 1 | 0.3 | 0.3 |
 
 - Most of an ota_dc run is ngspice reading the kit's models. The operating point itself takes 14 Newton iterations from the starting guesses.
 - The nine ota_ac runs at fs_cold still fall back to gmin stepping and take 7.7 to 12.9 s each. The other 36 take 1.4 to 2.2 s.
-- The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches alone take 5.8, and the capacitor benches add 2 s.
+- The last three rows are the runs of the CI run at 883462d and of a sign-off run at aab354a, the cell before the stacks, run four at a time, each pinned to a core of its own. The same cell's benches took 363 CPU s there against 345 s in the first measurement.
+- The stacked cell's runs take 1.6 to 1.8 times as long. Newton needs 63 iterations at tt in ota_ac before and after, and the time goes into the larger netlist, 2794 circuit equations against 1864, and its subcircuit expansion, 1.5 s against 0.56 s.
+- The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches took 5.8 before the stacks and take 10.2 now, and the capacitor benches add 2 s.
