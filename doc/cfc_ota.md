@@ -293,7 +293,7 @@ layout/cfc_ota.py draws the cell with tayprim from a device table of its own, an
 
 ### Area
 
-The cell is 116.5 um x 83.6 um, 9742 um2 in signoff's figures at commit e0e7fb6, against 10190 um2 (136.5 um x 74.7 um) before. Our aim was under 6000 um2, and we have not reached it. The blocks alone, each in its tap ring, add up to 6000 um2, and the channels and trunks of the router take the other 3742 um2.
+The cell is 116.5 um x 83.6 um, 9742 um2 in signoff's figures at commit e0e7fb6, against 10190 um2 (136.5 um x 74.7 um) before. Our aim was under 6000 um2, and we have not reached it. The blocks alone, each in its tap ring, add up to 6000 um2 in the GDS of the same commit, and the channels and trunks of the router take the other 3742 um2.
 
 | Block | Size um | Area um2 | Gate area um2, dummies included |
 |---|---|---|---|
@@ -308,7 +308,7 @@ The cell is 116.5 um x 83.6 um, 9742 um2 in signoff's figures at commit e0e7fb6,
 
 - What sets the size is the one-finger unit of 1 um width in the long groups. Each row of units carries its own Metal2 buses, up to six above and one below, so a sink row is 3.8 um tall for 1 um of channel width, and the long gates make every unit 17 to 22 um wide.
 - Folding trades width for dummies. In eight rows of four the sinks need 16 dummies against 8 in four rows of six, and the group grew from 2133 to 2238 um2. The IBIAS mirror gained three dummies.
-- The stacks in the old floorplan came to 10361 um2 (signoff's figure at c375e72). The other arrangements we placed and measured by bounding box, with the same blocks, came to 10177, 10561, 10804, 10927, 11003, 11103 and 12144 um2.
+- The stacks in the old floorplan came to 10361 um2 (signoff's figure at c375e72). The other arrangements, built in memory from layout/cfc_ota.py at c375e72 with only its patterns and FLOORPLAN changed and measured by bounding box, came to 10177, 10561, 10804, 10927, 11003, 11103 and 12144 um2. The script that changed them is not in the repository, and none of them went through DRC or LVS.
 - Going further would take a change to the devices, for example fingers of 2 um in the sinks and the IBIAS mirror at half the count, which halves the rows and their buses. That changes the schematic's sizes and the generator's 1:1 pair, which then has one unit a side and no common centroid. We have not tried it.
 
 Layout runs at commit e0e7fb6, each from a clean build on this machine.

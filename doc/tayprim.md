@@ -63,4 +63,4 @@ doc/fvc_caps.md gives the reasons with figures.
 
 A file that is missing or not GDS, a GDS with no group, a record that does not parse, or a missing kit layer table each fail with a line of their own.
 
-The planted fault ring_metal_split cuts the Metal1 of the input pair's ring in cfc_ota at two places, so that 65 of its 263 contacts sit on a piece that reaches no supply while the tap stays closed. The check fails it with `ring Metal1 split`. The check as it stood at commit aab354a, which followed one contact and let the tap diffusion join the pieces, passed the same GDS.
+The planted fault ring_metal_split cuts the Metal1 of the input pair's ring in cfc_ota at two places, so that a piece of it reaches no supply while the tap stays closed. In the CI run of 29e278c the check failed it with `ring Metal1 split, 65 of 263 contacts on an unlabelled net`. The check as it stood at commit aab354a, which followed one contact and let the tap diffusion join the pieces, passed the same GDS.
