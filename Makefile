@@ -1,8 +1,10 @@
 VENV    := .venv
 PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-CELLS   := cfc_ota fvc_caps cint
+HV_CELLS := hv_inverter hv_nand2 hv_transmission_gate hv_flip_flop \
+            hv_delay_gap hv_delay_transfer hv_delay_reset hv_delay_watchdog
+CELLS   := cfc_ota fvc_caps cint $(HV_CELLS) fvc_phases
 # cells with matched transistor groups, which the guard-ring check judges
-GUARDED := cfc_ota
+GUARDED := cfc_ota fvc_phases
 TOOLS   := signoff xschem ngspice magic netgen patch
 # xschem wants a .xschem folder under HOME; give it one of its own.
 XHOME   := $(abspath build/xschem_home)
@@ -34,12 +36,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# fvc_phases's netlist carries its cells' subcircuits
+build/netlist/fvc_phases.spice: $(HV_CELLS:%=xschem/%.sch) $(HV_CELLS:%=xschem/%.sym)
+
 # LAYOUTS
 gds: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py $(wildcard tayprim/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
+
+# fvc_phases draws its subcells with the cells' own scripts
+build/gds/fvc_phases.gds: $(HV_CELLS:%=layout/%.py)
 
 # CHECKS
 test:

@@ -14,6 +14,7 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 | mirror | a current mirror of any integer ratio, interdigitated or two-dimensional, with dummies |
 | cap_array | a ratioed array of cap_cmim units, centro-symmetric, with a dummy ring, a VSS shield mesh and TopMetal2 wiring |
 | route | wires, via stacks, and the row placer and channel router |
+| logic | `cell` (a logic cell from a device table of mixed sizes), `instance`, and `place_and_route` for rows of such cells |
 | checks.guard_ring | the guard-ring check on a finished GDS |
 
 ## Drawing
@@ -37,6 +38,32 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 - Each net has one Metal4 track in each channel that it needs.
 - A net present in several channels joins them with one Metal5 trunk beside the rows.
 - The router checks every shape's spacing to other nets and to the blocks' own upper metal first, and refuses a collision rather than drawing it.
+
+## Logic cells
+
+`logic.cell` draws a cell from a device table of rows `(name, kind, W, L, ng, (drain, gate, source))`, with a seventh entry for a stack. layout/hv_*.py and the bias of layout/fvc_phases.py use it. Bodies are on VSS and VDD.
+
+- Every device is ng units of one finger of its own size, all the same way round. The NMOS units sit in a row in a ptap ring at VSS and the PMOS units in a row above in an ntap ring at VDD, each row in table order. We chose the orders in the tables by a search over swaps of units that shortened the buses and saved tracks. It ran outside the repository, and it took the flip-flop's buses from 130 um on 14 tracks to 102 um on 11.
+- `rows` moves a device into a further row of its kind above the first, as the watchdog's 21 um stack. Two stacked rings of one supply are bridged in Metal1, since otherwise only the well joins them.
+- Gate buses run below a row and source and drain buses above it, on Metal2. A bus is only as long as its pins need, and buses that do not overlap share a track.
+- A net with buses in several channels is joined by one Metal4 joint, at the x that stretches its buses least. Only the joint's Metal3 step, one wire wide, stands where the stubs of the level above rise.
+- Supply strips tie to their ring by Metal1. A Metal2 rail carries the supply, on the bottom side of a ptap ring and on the top side of an ntap ring.
+- Every ring spans the cell. A narrow cell grows until its rails give each port a stub column, and a port's bus is at least three stub pitches long and reaches a place clear of the other nets' joints.
+- Each ring carries its group record, so the guard-ring check judges it. The cell's terminals are its ports' buses and rails, and the cell labels its ports on Metal2 unless told not to.
+
+`logic.instance` keys a cell's terminals by the nets of the level above. Where two of its ports meet on one net, as a transmission gate's C on VDD and CB on VSS or the divider's D on QN, it places the cell in a wrapper of the instance's name with a strap between them, since the router takes one terminal for each block and net. The strap rises on Metal4 inside the cell or beside it. It takes no place that would leave the router without a stub for one of the block's nets, which it tries in the router's own order.
+
+`logic.place_and_route` calls the router for rows of such blocks and joins each supply along a row. The router sets a row on one bottom line, so the ptap rails of neighbours lie at one height, and a Metal2 strap bridges each gap, with a jog for the VDD rails at the cells' tops. Only the first block of a run keeps the supply's terminal. In fvc_phases the router's supply wiring fell from 1340 um with 57 stubs to 340 um with 9, beside 190 um of straps.
+
+fvc_phases builds each cell once, without labels, and places its 28 instances in four rows and its bias in a fifth. Labels in the cells would put a second name on a net there, for example C on VDD.
+
+| Refused | Where |
+|---|---|
+| an empty table, an unknown kind, a repeated device name, a W or L that is not a positive number, an ng that is not a positive integer, nets that are not three names | `read_table` |
+| a size that the kit's PCell can't draw, such as a finger under minW or a gate past maxL | `read_table`, through `devices.check_mos` |
+| a port that no device uses, a body without its port, a net that reaches one pin and is no port, a pin on the other row's supply | `cell` |
+| rows that name no device or leave a row empty | `cell` |
+| nets that do not match the cell's ports | `instance` |
 
 ## Capacitor arrays
 
