@@ -113,3 +113,64 @@ def test_integrating_capacitance(tmp_path, stand_in, capacitance):
 def test_cint_bench_gives_no_figure_without_the_cell(tmp_path):
     figures = run_bench("cint_ac.sp", "wrong_name.sp", TYPICAL, tmp_path)
     assert "cint_pf" not in figures
+
+
+# PHASE TIMING BENCH
+
+PHASE_FIGURES = ("ramp_error_ns", "ramp_b_error_ns", "gap_ramp_xfer_ns", "xfer_ns", "gap_xfer_rst_ns", "rst_ns",
+                 "rst_spare_ns", "watchdog_us", "charge_pc", "idd_ua")
+AT_12_MHZ = {**TYPICAL, "fcmp": 12e6, "duty": 0.2}
+PERIOD_NS = 1e3 / 12
+
+
+@pytest.mark.parametrize(
+    "stand_in, expected",
+    [
+        # RAMP ends after RAMP_B, XFER_B starts before XFER and ends after it, RAMP leads the next ramp
+        ("phases_order_a.sp", {"ramp_error_ns": 0.10, "ramp_b_error_ns": -0.05, "gap_ramp_xfer_ns": 2.40,
+                               "xfer_ns": 10.0, "gap_xfer_rst_ns": 2.70, "rst_ns": 30.0,
+                               "rst_spare_ns": PERIOD_NS - 46.0, "watchdog_us": 1.1}),
+        # the other order of each of the four picks
+        ("phases_order_b.sp", {"ramp_error_ns": -0.05, "ramp_b_error_ns": 0.20, "gap_ramp_xfer_ns": 2.40,
+                               "xfer_ns": 11.0, "gap_xfer_rst_ns": 2.50, "rst_ns": 30.0,
+                               "rst_spare_ns": PERIOD_NS - 46.1, "watchdog_us": 1.2}),
+        # just past each limit of the rows
+        ("phases_limits_a.sp", {"ramp_error_ns": 0.31, "ramp_b_error_ns": -0.31, "gap_ramp_xfer_ns": 0.99,
+                                "xfer_ns": 14.01, "gap_xfer_rst_ns": 0.99, "rst_ns": 19.99, "watchdog_us": 1.51}),
+        ("phases_limits_b.sp", {"ramp_error_ns": -0.31, "ramp_b_error_ns": 0.31, "xfer_ns": 5.99,
+                                "rst_spare_ns": 4.99, "watchdog_us": 0.69}),
+    ],
+)
+def test_phase_figures_of_known_edges(tmp_path, stand_in, expected):
+    figures = run_bench("fvc_phases.sp", stand_in, AT_12_MHZ, tmp_path)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.002), name
+
+
+def test_phase_bench_charge_counts_every_supply_current(tmp_path):
+    # The stand-in draws 1 uA of its own, and the bench's 0.5 uA of IBIAS through 1 Mohm from VDD.
+    figures = run_bench("fvc_phases.sp", "phases_order_a.sp", AT_12_MHZ, tmp_path)
+    assert figures["idd_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["charge_pc"] == pytest.approx(1.5e-6 * 2 / 12e6 * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("fcmp, duty", [(6e6, 0.2), (6e6, 0.8), (12e6, 0.8)])
+def test_watchdog_counts_from_the_last_edge_of_each_stop(tmp_path, fcmp, duty):
+    figures = run_bench("fvc_phases.sp", "phases_order_b.sp", {**TYPICAL, "fcmp": fcmp, "duty": duty}, tmp_path)
+    assert figures["watchdog_us"] == pytest.approx(1.2, abs=1e-5)
+    assert figures["rst_spare_ns"] == pytest.approx(1e3 / (fcmp / 1e6) - 46.1, abs=0.002)
+
+
+def test_phase_bench_gives_no_transfer_figures_without_a_transfer(tmp_path):
+    figures = run_bench("fvc_phases.sp", "phases_no_transfer.sp", AT_12_MHZ, tmp_path)
+    assert not {"gap_ramp_xfer_ns", "xfer_ns", "gap_xfer_rst_ns"} & figures.keys()
+
+
+def test_phase_bench_gives_no_watchdog_time_when_it_never_fires(tmp_path):
+    figures = run_bench("fvc_phases.sp", "phases_no_watchdog.sp", AT_12_MHZ, tmp_path)
+    assert "watchdog_us" not in figures
+
+
+def test_phase_bench_gives_no_figure_without_the_cell(tmp_path):
+    figures = run_bench("fvc_phases.sp", "wrong_name.sp", AT_12_MHZ, tmp_path)
+    assert not set(PHASE_FIGURES) & figures.keys()

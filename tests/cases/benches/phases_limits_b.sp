@@ -1,0 +1,16 @@
+* Phase timing stand-in: ramp error -0.31 ns, XFER 5.99 ns, RST ends 4.99 ns before the next ramp at 12 MHz, watchdog 0.69 us.
+* Written by phases_standins.py.
+* Edges follow the bench's stimulus: a ramp starts 1 ns after each odd VCMP edge, and times are
+* offsets in ns from the nominal end of the ramp, one VCMP period later.
+.subckt fvc_phases VDD VSS VCMP EN IBIAS VD50 RAMP RAMP_B XFER XFER_B RST WATCHDOG
+.param start={first_edge + 1n} cycle={2*period}
+vramp RAMP VSS pulse(0 {vdd} {start - 0.1n} 0.2n 0.2n {period -0.31n - 0.2n} {cycle})
+vramp_b RAMP_B VSS pulse({vdd} 0 {start +0.0n - 0.1n} 0.2n 0.2n {period +0.31n - 0.2n} {cycle})
+vxfer XFER VSS pulse(0 {vdd} {start + period + 2.31n - 0.1n} 0.2n 0.2n {5.99n - 0.2n} {cycle})
+vxfer_b XFER_B VSS pulse({vdd} 0 {start + period + 2.31n - 0.1n} 0.2n 0.2n {5.99n - 0.2n} {cycle})
+vrst RST VSS pulse(0 {vdd} {start + period + 10.3n - 0.1n} 0.2n 0.2n {68.043333n - 0.2n} {cycle})
+vwatchdog WATCHDOG VSS pwl(0 0 {last_edge + 0.69u - 0.1n} 0 {last_edge + 0.69u + 0.1n} {vdd})
+rvd50 VD50 VSS 1meg
+iload VDD VSS 1u
+rbias VDD IBIAS 1meg
+.ends
