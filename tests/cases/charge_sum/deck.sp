@@ -1,0 +1,3 @@
+* deck for the inverter
+xdut vdd 0 in out dut
+cload out 0 10f
