@@ -163,6 +163,58 @@ The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS
      - None needed. The trim margin takes it.
      - ``cfc_loop:spec:trim_margin``.
 
+Phase generator and bias
+------------------------
+
+The phase generator's circuit, its rows and the block's bias distribution (doc/fvc_phases.md) were new to the plan. A helper with no part in them was given the specification, the plan, a note of the changed design, its schematic netlist and the sign-off bench, and worked cases to break them. It ran ngspice on the kit's HV models at the five corners, at 3.0, 3.3 and 3.6 V, with 20 mismatch seeds at sf_hot and fs_cold, and with stand-ins of its own for C1, C2, the switches and the steering pair. It ran nothing on a layout. Its cases follow, in our words, with what we did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - What covers it here
+   * - P1
+     - EN falling mid-ramp, in the first gap or in XFER let the transfer gate overlap RST by 0.29 to 0.96 ns, and mid-ramp it raised a spurious XFER. Through its stand-in switches VDD reached VSS through C2 and C1 with up to 310 uA. EN raised RST within one gate while XFER ended only through the delay cells' clear.
+     - medium
+     - EN gates the transfer pulse, and EN low raises RST only once XFER_B is high.
+     - enfall_*.cir of benches/phases_design: 0 ns of overlap in all six cases on the schematic and the extracted cell at commit 4d6c900, against 0.49 to 0.72 ns on the netlist before the fix. The fvc issue's EN cases take it on to the drawn switches.
+   * - P2
+     - The bench stopped on a too-small time step at the IBIAS node in some runs at 3.6 V, at ff_cold and fs_cold, and for 2 of 20 mismatch seeds, always while a delay cell's X crossed its trip point. Such a run gives no figure.
+     - medium
+     - 1 pF of gate (XMbias_decouple) on the line, which the extracted cell needed for its ripple as well, and gear integration at reltol 1e-4 in the bench.
+     - Every run of the sign-off run at commit 4d6c900 gave its figures.
+   * - P3
+     - The bias copies that feed fvc_phases are not drawn. Scaling the share, every row held within about 15% of 0.5 uA, while at 0.7 times the watchdog read 1.506 us and at 0.02 times nothing expired, so a dead copy would take the watchdog with it. The copies add about 2 uA that the budget does not list.
+     - low
+     - Size the copies with the trim DAC, to within 15%, and add them to the budget.
+     - ``unbuilt:part:bias_copies``.
+   * - P4
+     - EN rising while VCMP already runs gave no XFER or RST for two VD50 periods, and XFER and RST within 5% only 0.76 to 1.09 us after EN, while the IBIAS line settled from VDD.
+     - low
+     - fvc_phases no longer lifts the line while EN is low, so the line is ready when EN rises as long as the reference keeps sinking. Whether the trim DAC's copy keeps running while EN is low is the trim DAC's choice, against the fvc row on the current with EN low.
+     - ``unbuilt:part:bias_copies``. The sign-off bench keeps its reference sinking through EN low.
+   * - P5
+     - The note's schematic figures came from a netlist before the snap PMOS moved.
+     - low
+     - The figures in doc/fvc_phases.md come from the committed netlists and name their runs.
+     - doc/fvc_phases.md.
+   * - P6
+     - RAMP and RAMP_B cross at 1.36 to 1.86 V, near mid-swing, where the plan asks the steering gates to cross low. With its stand-in steering pair the mid-swing crossing kicked the source's drain by 0.40 V but left less VPK error after trim than a crossing 0.5 ns low.
+     - low
+     - None in fvc_phases, which gives matched edges. The steering driver of the trim DAC decides the crossing, with the real source.
+     - ``unbuilt:part:ramp_source``.
+   * - P7
+     - After VCMP stops and starts again, WATCHDOG falls only 0.7 to 0.8 ns before the first XFER, so a slow precharge driver could still hold C2 at VDD at the first transfer.
+     - low
+     - None in fvc_phases. The precharge driver in fvc must release before XFER, or XFER must wait for WATCHDOG low.
+     - ``unbuilt:part:precharge_switch``.
+
+Checked and found sound by the helper, on the schematic netlist before the EN gating and the line's decoupling: RAMP's and RAMP_B's width errors within 0.08 ns, gaps of at least 1.15 ns, XFER 7.9 to 12.5 ns, RST 23 to 36 ns and at least 31 ns of spare at 12 MHz over 60 schematic runs at 3.0 to 3.6 V; duty 0.1 and 0.9; 16 MHz at sf_hot and 3.6 V with 10.9 ns of spare; a mismatch sigma of 0.10 ns on XFER and 7 ns on the watchdog; the watchdog silent while VCMP runs at 2 MHz and forcing 0.43 to 1.26 us after the last edge; VCMP stopping and starting; EN rising within a ns of a VCMP edge; the IBIAS_OTA port, since a current-mode share for cfc_ota needs one port more; and the bias's start-up, which has no self-biased loop.
+
 Not covered yet
 ---------------
 

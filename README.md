@@ -1,6 +1,6 @@
 # tayprim
 
-tayprim is a Python library of matched layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). It places the kit's SG13_dev PCells with klayout.db and draws the wiring, taps and guard rings around them: common-centroid current mirrors, differential pairs with dummies, guard rings, and later the ratioed MIM array and the matched rppd array.
+tayprim is a Python library of matched layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). It places the kit's SG13_dev PCells with klayout.db and draws the wiring, taps and guard rings around them: common-centroid current mirrors, differential pairs with dummies, guard rings, the ratioed MIM array and rows of 3.3 V logic cells, and later the matched rppd array.
 
 We prove the library with one block, cfc_loop, the clockless frequency-control loop of a ripple-based buck converter. A frequency-to-voltage converter turns the comparator's period into the peak voltage VPK, and a folded-cascode OTA integrates VPK - VFC onto 10 pF to give the converter's control voltage VCNTL. The plan and its specification are in doc/ and signoff/cfc_loop.limits.toml.
 
@@ -11,6 +11,9 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 | cfc_ota | folded-cascode OTA with constant-gm bias, PMOS input pair | drawn; ota_offset, ota_gain and our ota_gm row met on the extracted cell |
 | fvc_caps | C1 (ten MIM units) and C2 (three) in one common-centroid array with a VSS shield mesh | drawn; c_ratio met on the extracted cell |
 | cint | CINT, four MIM units of 2.5 pF | drawn; our cint_value row met |
+| hv_inverter, hv_nand2, hv_transmission_gate, hv_flip_flop | 3.3 V logic cells of our own | drawn; drc and lvs clean |
+| hv_delay_gap, hv_delay_transfer, hv_delay_reset, hv_delay_watchdog | one current-starved delay cell in four sizes | drawn; drc and lvs clean |
+| fvc_phases | the converter's divider, phase generator and watchdog timers | drawn; our eight timing rows met on the extracted cell |
 | fvc, trim_dac, cfc_loop | the rest of the block | on signoff/pending |
 
 ## Set-up
@@ -33,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tayprim/ | the library |
 | layout/ | one generator script per cell |
 | xschem/ | schematics, symbols, xschemrc |
-| benches/ | ngspice decks that signoff runs, benches/ota_design (the OTA's design decks) and benches/caps_design (the capacitor mismatch study) |
+| benches/ | ngspice decks that signoff runs, benches/ota_design and benches/phases_design (design decks) and benches/caps_design (the capacitor mismatch study) |
 | signoff/ | cfc_loop.toml, the locked limits, pending |
 | doc/ | design notes and run records |
 | tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
@@ -47,5 +50,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | doc/tayprim.md | the library, its drawing and routing scheme, the guard-ring check |
 | doc/cfc_ota.md | the OTA's circuit, device table, benches, cross-checks, layout and results |
 | doc/fvc_caps.md | the C1 and C2 array and CINT, their benches, cross-checks and the coupling case |
+| doc/fvc_phases.md | the HV logic cells, the phase generator, the block's bias plan, the timing bench and the supply current |
 | doc/design_review.rst | the plan's review findings and what covers each one here |
 | doc/runs.md | CI, sign-off and bench times |

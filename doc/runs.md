@@ -15,6 +15,8 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `bash .ci/run`, whole, before the OTA benches | 6101570 | 2 | 45 | exit 0, SIGNOFF OPEN |
 | `make gds`, cfc_ota's layout from source | 6101570 | 2 | 5.7 | 136.5 um x 74.7 um |
 | `make gds`, cfc_ota's layout from source, within the CI run | 883462d | 2 | 14.7 | 116.5 um x 83.6 um |
+| `signoff run signoff/cfc_loop.toml` after the build, with fvc_phases | 4d6c900 | 8 | 137 | SIGNOFF OPEN |
+| `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d).
 - At 883462d the spec check took 294 s against 234 s at 39be88f. The stacks and the fold give the extracted OTA 193 devices against 130, 66 of them dummies against 27, and every OTA bench run takes longer (see Benches).
@@ -35,9 +37,11 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | ota_dc and ota_ac, the same cell before the stacks | 245 | 363 | |
 | caps_ac, five corners | 5 | 1.5 | 0.3 |
 | cint_ac, tt | 1 | 0.3 | 0.3 |
+| fvc_phases, four fcmp and duty cases at five corners | 20 | 490 | 24.5 |
 
 - Most of an ota_dc run is ngspice reading the kit's models. The operating point itself takes 14 Newton iterations from the starting guesses.
 - The nine ota_ac runs at fs_cold still fall back to gmin stepping and take 7.7 to 12.9 s each. The other 36 take 1.4 to 2.2 s.
 - The last three rows are the runs of the CI run at 883462d and of a sign-off run at aab354a, the cell before the stacks, run four at a time, each pinned to a core of its own. The same cell's benches took 363 CPU s there against 345 s in the first measurement.
 - The stacked cell's runs take 1.6 to 1.8 times as long. Newton needs 63 iterations at tt in ota_ac before and after, and the time goes into the larger netlist, 2794 circuit equations against 1864, and its subcircuit expansion, 1.5 s against 0.56 s.
+- The fvc_phases row comes from the 20 run.sp files of the sign-off run at 4d6c900, run again four at a time on the 8-core machine while other simulations ran. Each run simulates 4.4 to 5.0 us of the extracted cell, 158 devices before signoff's LVS merges the parallel ones into 156, at 4.6 to 6.2 CPU s per simulated us, against the plan's 8 s for a stand-in of the whole block.
 - The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches took 5.8 before the stacks and take 10.2 now, and the capacitor benches add 2 s.
