@@ -186,7 +186,7 @@ The phase generator's circuit, its rows and the block's bias distribution (doc/f
      - The bench stopped on a too-small time step at the IBIAS node in some runs at 3.6 V, at ff_cold and fs_cold, and for 2 of 20 mismatch seeds, always while a delay cell's X crossed its trip point. Such a run gives no figure.
      - medium
      - 1 pF of gate (XMbias_decouple) on the line, which the extracted cell needed for its ripple as well, and gear integration at reltol 1e-4 in the bench.
-     - Every run of the sign-off run at commit 4d6c900 gave its figures.
+     - Every run of the sign-off run at commit 4d6c900 gave its figures, and so did the 40 runs of the same bench at 3.0 and 3.6 V on the extracted cell of that commit (doc/fvc_phases.md).
    * - P3
      - The bias copies that feed fvc_phases are not drawn. Scaling the share, every row held within about 15% of 0.5 uA, while at 0.7 times the watchdog read 1.506 us and at 0.02 times nothing expired, so a dead copy would take the watchdog with it. The copies add about 2 uA that the budget does not list.
      - low
