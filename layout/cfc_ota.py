@@ -219,16 +219,7 @@ def resistor_chain(layout, name, width, length, segments, ends, supply):
     space = pdk.snap_up(guard.clearance() + max(pdk.rule_dbu("pSD_b"), pdk.rule_dbu("EXTB_c")))
     ring = guard.ring(cell, units.bbox(), "ptap", supply, space=space)
 
-    # supply rail along the ring's top side
-    top_y = ring.outer.top - ring.width // 2
-    low_x = ring.inner.left + bus_width // 2
-    high_x = ring.inner.right - bus_width + bus_width // 2
-    rail = route.wire(cell, "Metal2", [(low_x, top_y), (high_x, top_y)])[0]
-    steps = max(1, (high_x - low_x) // devices.RAIL_VIA_PITCH)
-    for index in range(steps + 1):
-        x = low_x + (high_x - low_x) * index // steps // 5 * 5
-        route.via_stack(cell, x, top_y, "Metal1", "Metal2")
-    terminals[supply] = [rail]
+    terminals[supply] = [devices.ring_rail(cell, ring)]
     for net, boxes in terminals.items():
         route.label(cell, "Metal2", boxes[-1], net)
     return Block(name, cell, ring, terminals)

@@ -4,16 +4,14 @@ from pathlib import Path
 if __name__ == "__main__" and not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tayprim import logic, pdk  # noqa: E402
+from tayprim import logic  # noqa: E402
 
 CELL = "hv_flip_flop"
 PORTS = ("VDD", "VSS", "D", "CK", "CKB", "RN", "Q", "QN")
 
 # DEVICE TABLE
 # The layout keeps its own copy of the sizes and nets; LVS compares it with xschem/hv_flip_flop.sch.
-# Each device is (name, kind, W, L, ng, (drain, gate, source)), W and L in um, W summed over ng units
-# of one finger. NMOS bodies are on VSS and PMOS bodies on VDD. Each row's units run left to right
-# in table order.
+# Rows are (name, kind, W, L, ng, (drain, gate, source)) as doc/tayprim.md gives them, units in table order.
 DEVICES = (
     ("master_out_n", "nmos", 0.3, 0.45, 1, ("MASTER_B", "MASTER", "VSS")),
     ("master_in_n", "nmos", 0.3, 0.45, 1, ("D", "CKB", "MASTER")),
@@ -42,20 +40,7 @@ DEVICES = (
 )
 
 
-def block(layout, labels=True):
-    """The cell in layout; without labels for a level above that ties some of its ports together."""
-    return logic.cell(layout, CELL, DEVICES, PORTS, labels)
-
-
-def build():
-    """The cell in a fresh layout; returns (layout, top cell, logic cell)."""
-    layout = pdk.new_layout()
-    drawn = block(layout)
-    return layout, drawn.cell, drawn
-
-
-def main(argv):
-    return pdk.generator_main(argv, lambda: build()[:2])
+block, build, main = logic.generator(CELL, DEVICES, PORTS)
 
 
 if __name__ == "__main__":

@@ -437,6 +437,22 @@ class Primitive:
         return lines
 
 
+def ring_rail(cell, ring, side="top"):
+    """Metal2 supply rail along one side of a tap ring, joined to the ring's Metal1 every RAIL_VIA_PITCH."""
+    if side not in ("top", "bottom"):
+        raise DeviceError(f"a rail runs along the ring's top or bottom, not {side!r}")
+    width = route.wire_width("Metal2")
+    y = ring.outer.top - ring.width // 2 if side == "top" else ring.outer.bottom + ring.width // 2
+    low_x = ring.inner.left + width // 2
+    high_x = ring.inner.right - width + width // 2
+    rail = route.wire(cell, "Metal2", [(low_x, y), (high_x, y)])[0]
+    steps = max(1, (high_x - low_x) // RAIL_VIA_PITCH)
+    for index in range(steps + 1):
+        x = low_x + (high_x - low_x) * index // steps // 5 * 5
+        route.via_stack(cell, x, y, "Metal1", "Metal2")
+    return rail
+
+
 def group_property(name, ring_kind, net):
     return f"tayprim_group {name} {ring_kind} {net}"
 
@@ -459,16 +475,7 @@ def primitive(layout, group, labels=True):
         route.via_stack(cell, side_x, level, "Metal1", "Metal2")
         route.wire(cell, "Metal2", [(side_x, level), (bus.left + width // 2, level)])
 
-    # supply rail along the ring's top side
-    top_y = ring.outer.top - ring.width // 2
-    low_x = ring.inner.left + width // 2
-    high_x = ring.inner.right - width + width // 2
-    rail = route.wire(cell, "Metal2", [(low_x, top_y), (high_x, top_y)])[0]
-    spacing = max(1, (high_x - low_x) // RAIL_VIA_PITCH)
-    for index in range(spacing + 1):
-        x = low_x + (high_x - low_x) * index // spacing // 5 * 5
-        route.via_stack(cell, x, top_y, "Metal1", "Metal2")
-    terminals.setdefault(group.supply, []).append(rail)
+    terminals.setdefault(group.supply, []).append(ring_rail(cell, ring))
 
     if labels:
         for net, boxes in terminals.items():

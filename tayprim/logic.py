@@ -398,7 +398,6 @@ def _draw_units(layout, name, row, spans, joints, ports):
 def _draw_ring(layout, name, row, left, right):
     """The ring cell: the units' instance with its group record, a ring from left to right, supply ties
     and the rail."""
-    width = _width("Metal2")
     metal1 = pdk.layer(layout, "Metal1")
     units = row.units_cell
     cell = layout.create_cell(name)
@@ -410,14 +409,7 @@ def _draw_ring(layout, name, row, left, right):
     for strip in row.ties:
         cell.shapes(metal1).insert(db.Box(strip.left, strip.top, strip.right, ring.inner.top + ring.width // 2))
     # a ptap rail on the bottom side lies at one height in every cell, where place_and_route joins them
-    rail_y = ring.outer.bottom + ring.width // 2 if ring_kind == "ptap" else ring.outer.top - ring.width // 2
-    low_x = ring.inner.left + width // 2
-    high_x = ring.inner.right - width + width // 2
-    rail = route.wire(cell, "Metal2", [(low_x, rail_y), (high_x, rail_y)])[0]
-    steps = max(1, (high_x - low_x) // devices.RAIL_VIA_PITCH)
-    for index in range(steps + 1):
-        x = low_x + (high_x - low_x) * index // steps // 5 * 5
-        route.via_stack(cell, x, rail_y, "Metal1", "Metal2")
+    rail = devices.ring_rail(cell, ring, "bottom" if ring_kind == "ptap" else "top")
     row.cell, row.ring, row.rail = cell, ring, rail
 
 
@@ -763,3 +755,23 @@ def place_and_route(top, rows, spacing=None, rails=("VSS", "VDD")):
             route.wire(top, "Metal2", [point for index, point in enumerate(points)
                                        if index == 0 or point != points[index - 1]])
     return routing
+
+
+# GENERATOR SCRIPTS
+
+def generator(name, table, ports, rows=None):
+    """block, build and main for a layout script that draws one logic cell."""
+    def block(layout, labels=True):
+        """The cell in layout; without labels for a level above that ties some of its ports together."""
+        return cell(layout, name, table, ports, labels, rows)
+
+    def build():
+        """The cell in a fresh layout; returns (layout, top cell, logic cell)."""
+        layout = pdk.new_layout()
+        drawn = block(layout)
+        return layout, drawn.cell, drawn
+
+    def main(argv):
+        return pdk.generator_main(argv, lambda: build()[:2])
+
+    return block, build, main

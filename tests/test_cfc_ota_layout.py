@@ -27,12 +27,12 @@ def written(tmp_path_factory):
     return path
 
 
-def port_labels(path):
+def port_labels(path, name="cfc_ota"):
     """Port names labelled in the top cell, each text on a pin shape that lies on drawn metal."""
     layout = db.Layout()
     layout.read(str(path))
     tops = layout.top_cells()
-    assert [cell.name for cell in tops] == ["cfc_ota"]
+    assert [cell.name for cell in tops] == [name]
     top = tops[0]
     found = []
     for metal in METALS:

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from test_cfc_ota_layout import port_labels
 from tayprim import devices, logic, pdk
 from tayprim.checks import guard_ring
 
@@ -47,21 +48,6 @@ def read_top(path, name):
 
 
 # PORTS
-
-def port_labels(path, name):
-    """Port names labelled in the top cell, each text on a pin shape that lies on drawn metal."""
-    layout, top = read_top(path, name)
-    found = []
-    for metal in METALS:
-        pins = db.Region(top.shapes(pdk.layer(layout, metal, "pin")))
-        drawn = db.Region(top.begin_shapes_rec(pdk.layer(layout, metal)))
-        for shape in top.shapes(pdk.layer(layout, metal, "text")).each():
-            point = shape.text.trans.disp
-            under = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-            if not under.is_empty() and (under - drawn).is_empty():
-                found.append(shape.text.string)
-    return found
-
 
 @pytest.mark.parametrize("name", CELLS)
 def test_ports_are_labelled_in_the_top_cell(written, name):

@@ -51,6 +51,8 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 - Every ring spans the cell. A narrow cell grows until its rails give each port a stub column, and a port's bus is at least three stub pitches long and reaches a place clear of the other nets' joints.
 - Each ring carries its group record, so the guard-ring check judges it. The cell's terminals are its ports' buses and rails, and the cell labels its ports on Metal2 unless told not to.
 
+`logic.generator` gives a layout script its `block`, `build` and `main` from the cell's name, table and ports, so each layout/hv_*.py holds only its table. `devices.ring_rail` draws the Metal2 rail along a ring's side, for primitives, logic cells and cfc_ota's resistor chain alike.
+
 `logic.instance` keys a cell's terminals by the nets of the level above. Where two of its ports meet on one net, as a transmission gate's C on VDD and CB on VSS or the divider's D on QN, it places the cell in a wrapper of the instance's name with a strap between them, since the router takes one terminal for each block and net. The strap rises on Metal4 inside the cell or beside it. It takes no place that would leave the router without a stub for one of the block's nets, which it tries in the router's own order.
 
 `logic.place_and_route` calls the router for rows of such blocks and joins each supply along a row. The router sets a row on one bottom line, so the ptap rails of neighbours lie at one height, and a Metal2 strap bridges each gap, with a jog for the VDD rails at the cells' tops. Only the first block of a run keeps the supply's terminal. In builds of fvc_phases made while it was drawn, before and after the straps and not kept, the router's supply wiring fell from 1340 um with 57 stubs to 340 um with 9, beside 190 um of straps.
