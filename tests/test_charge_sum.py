@@ -77,9 +77,15 @@ def test_a_waveform_that_misses_a_node_fails(tmp_path):
         run(tmp_path, waves={"v(out)": WAVES["v(out)"]})
 
 
-def test_a_window_past_the_waveform_fails(tmp_path):
+def test_a_window_to_the_last_point_counts_every_step(tmp_path):
+    total, parts = run(tmp_path, stop=12e-9)
+    assert parts["out"] == pytest.approx(15.6e-15 * 6.6, rel=1e-3)
+    assert parts["in"] == pytest.approx(18.0e-15 * 6.6, rel=1e-3)
+
+
+def test_a_window_just_past_the_waveform_fails(tmp_path):
     with pytest.raises(charge_sum.ChargeError, match="does not cover"):
-        run(tmp_path, stop=20e-9)
+        run(tmp_path, stop=12.001e-9)
 
 
 def test_a_file_that_is_no_rawfile_fails(tmp_path):

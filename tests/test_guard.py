@@ -90,3 +90,30 @@ def test_ring_refuses_a_space_or_width_under_the_rules():
         guard.ring(cell, db.Box(0, 0, 1000, 1000), "ptap", "VSS", space=guard.clearance() - 5)
     with pytest.raises(guard.GuardError, match="width"):
         guard.ring(cell, db.Box(0, 0, 1000, 1000), "ptap", "VSS", width=guard.ring_width() - 5)
+
+
+# RAILS
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_rail_lies_on_the_ring_side_it_names(side):
+    # the layout is held here, since KLayout frees its cells with it
+    layout = pdk.new_layout()
+    cell = layout.create_cell("ring")
+    ring = guard.ring(cell, db.Box(0, 0, 20000, 3000), "ptap", "VSS")
+    rail = devices.ring_rail(cell, ring, side)
+    middle = ring.outer.top - ring.width // 2 if side == "top" else ring.outer.bottom + ring.width // 2
+    assert rail.center().y == middle
+    assert ring.inner.left <= rail.left and rail.right <= ring.inner.right
+    # one cut for each via pitch along the rail, and one more
+    cuts = db.Region(cell.shapes(pdk.layer(layout, "Via1"))).count()
+    assert cuts == max(1, (rail.width() - route.wire_width("Metal2")) // devices.RAIL_VIA_PITCH) + 1
+
+
+@pytest.mark.parametrize("side", ["left", "", None])
+def test_rail_refuses_another_side(side):
+    # the layout is held here, since KLayout frees its cells with it
+    layout = pdk.new_layout()
+    cell = layout.create_cell("ring")
+    ring = guard.ring(cell, db.Box(0, 0, 20000, 3000), "ptap", "VSS")
+    with pytest.raises(devices.DeviceError, match="top or bottom"):
+        devices.ring_rail(cell, ring, side)

@@ -36,7 +36,7 @@ fvc_phases turns the comparator's VCMP into the converter's phases. A divide-by-
 | hv_delay_reset | one 1 um x 2 um PMOS | PMOS 4 um x 2 um | RST |
 | hv_delay_watchdog | one diode unit, 1 um x 2 x 10 um | PMOS 6 um x 5 um | the watchdog time |
 
-The capacitors were sized on the extracted cell, whose X nodes carry 4 to 6 fF of wiring. The 1 um x 2 um source carries 2.71 uA at tt against a diode unit's 0.25 uA, 10.8 times for a W/L ratio of 10, and 10.7 to 11.0 times at the other corners (sources_*.cir of the design decks below). The watchdog's source is a diode unit itself and carries its 0.25 uA within 1%. The capacitors are PMOS devices with drain, source and body at VDD, which stay inverted while X rises from 0 V to the sense inverter's trip.
+The capacitors were sized on the extracted cell. In `signoff extract` at commit 4d6c900 the X nodes carry 3.7 fF of wiring in the gap cells, 4.3 fF in the transfer cell, 6.0 fF in the reset cell and 8.9 fF in the watchdog timers. The 1 um x 2 um source carries 2.71 uA at tt against a diode unit's 0.25 uA, 10.8 times for a W/L ratio of 10, and 10.7 to 11.0 times at the other corners (sources_*.cir of the design decks below, at commit 4d6c900). The watchdog's source is a diode unit itself and carries its 0.25 uA within 1%. The capacitors are PMOS devices with drain, source and body at VDD, which stay inverted while X rises from 0 V to the sense inverter's trip.
 
 ### Sizes
 
@@ -48,7 +48,7 @@ The block has one IBIAS pin, and the chip's reference sinks 1 uA out of it. Ever
 
 - The block's pin feeds the converter's IBIAS port. The trim DAC holds the block's PMOS diode, four units of 1 um x 2 x 10 um, the same unit and gate voltage as cfc_ota's diode. It is also the reference of the IRP mirror, so the trimmed current is one mirror away from the pin.
 - The trim DAC also holds NMOS copies that sink 0.5 uA out of fvc_phases's IBIAS pin and 1 uA out of cfc_ota's. The second leaves the converter through a port of its own, IBIAS_OTA, so cfc_ota stays as drawn and signed off.
-- fvc_phases must have a diode line of its own. The delay cells' sources and the switching nets beside the line kick it at every edge. With XMbias_decouple the line moves by 9.8 mV peak to peak on the schematic and 78 mV on the extracted cell, at tt and 12 MHz (ripple_tt.cir). In a trial on the extracted cell without the decoupling, not committed, it moved by 334 mV. The IRP source's gates must not see that.
+- fvc_phases must have a diode line of its own. The delay cells' sources and the switching nets beside the line kick it at every edge. With XMbias_decouple the line moves by 9.8 mV peak to peak on the schematic and 78 mV on the extracted cell, at tt and 12 MHz (ripple_tt.cir of the design decks at commit 4d6c900). In a trial on the extracted cell without the decoupling, not committed, it moved by 334 mV. The IRP source's gates must not see that.
 
 | Branch | Cell | Current at tt | State |
 |---|---|---|---|
@@ -57,8 +57,8 @@ The block has one IBIAS pin, and the chip's reference sinks 1 uA out of it. Ever
 | NMOS copy sinking fvc_phases's IBIAS | trim_dac | 0.5 uA | trim DAC issue |
 | NMOS copy sinking cfc_ota's IBIAS | trim_dac | 1.0 uA | trim DAC issue |
 | fvc_phases's diode, two units | fvc_phases | 0.5 uA | built |
-| delay cell sources, only while a cell runs | fvc_phases | 5.4 uA (gap), 2.7 uA (transfer and reset), 0.25 uA (each watchdog timer) | built |
-| cfc_ota's diode, CASC_N branch and start-up pull-up | cfc_ota | 1.0, 0.5 and 0.25 uA | built, unchanged |
+| delay cell sources, only while a cell runs | fvc_phases | 5.4 uA (gap), 2.7 uA (transfer and reset), 0.25 uA (each watchdog timer), from sources_tt.cir | built |
+| cfc_ota's diode, CASC_N branch and start-up pull-up | cfc_ota | 1.0, 0.5 and 0.25 uA (op_tt.cir, doc/cfc_ota.md) | built, unchanged |
 
 The trim DAC's copies need an NMOS gate line, made by a PMOS copy into an NMOS diode, whose current the trim DAC issue sets.
 
