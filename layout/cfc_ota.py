@@ -7,7 +7,7 @@ if __name__ == "__main__" and not __package__:
 
 import klayout.db as db  # noqa: E402
 
-from tayprim import devices, diff_pair, guard, pattern, pdk, route  # noqa: E402
+from tayprim import devices, diff_pair, guard, pdk, route  # noqa: E402
 
 CELL = "cfc_ota"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS")
@@ -127,24 +127,6 @@ class LayoutError(Exception):
 
 # MATCHED GROUPS
 
-def group_pattern(spec):
-    if "pattern" in spec:
-        return spec["pattern"]
-    counts = {letter: count for letter, count, _ in spec["devices"].values()}
-    return pattern.common_centroid(counts, spec["rows"], 1)
-
-
-def group_block(layout, name, spec):
-    nets = {letter: triple for letter, _, triple in spec["devices"].values()}
-    group = devices.matched_group(layout, name, spec["kind"], spec["finger_width"], spec["length"],
-                                  group_pattern(spec), nets, devices.SUPPLIES[spec["kind"]],
-                                  stack=spec.get("stack", 1))
-    for device, (letter, count, _) in spec["devices"].items():
-        if group.count(letter) != count:
-            raise LayoutError(f"{name}: {device} has {group.count(letter)} units in the pattern, not {count}")
-    return devices.primitive(layout, group)
-
-
 def input_pair(layout):
     return diff_pair.diff_pair(layout, "input_pair", "pmos", INPUT_PAIR["finger_width"], INPUT_PAIR["length"],
                                INPUT_PAIR["fingers_per_side"], "ABBA", 1, INPUT_NETS)
@@ -232,7 +214,7 @@ def build():
     layout = pdk.new_layout()
     blocks = {"input_pair": input_pair(layout)}
     for name, spec in GROUPS.items():
-        blocks[name] = group_block(layout, name, spec)
+        blocks[name] = devices.group_block(layout, name, spec)
     blocks["bias_resistor"] = resistor_chain(layout, "bias_resistor", **BIAS_RESISTOR)
     placed = [name for row in FLOORPLAN for name in row]
     if sorted(placed) != sorted(blocks):

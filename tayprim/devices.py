@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from tayprim import guard, pdk, route
+from tayprim import pattern as patterns
 
 KINDS = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
 FINGER_GRID = 10  # nm; the PCell drops contacts from fingers off this grid
@@ -481,6 +482,30 @@ def primitive(layout, group, labels=True):
         for net, boxes in terminals.items():
             route.label(cell, "Metal2", boxes[-1], net)
     return Primitive(group.name, cell, group, ring, terminals, {"Metal3": list(group.straps)})
+
+
+# GROUP TABLES
+# A table gives kind, finger_width, length, an optional stack, and devices as
+# {name: (letter, units, (drain, gate, source))}, with either its own pattern or rows for a common centroid.
+
+def group_pattern(spec):
+    """The table's own pattern, or a common centroid of its devices' units in spec["rows"] rows."""
+    if "pattern" in spec:
+        return spec["pattern"]
+    counts = {letter: count for letter, count, _ in spec["devices"].values()}
+    return patterns.common_centroid(counts, spec["rows"], 1)
+
+
+def group_block(layout, name, spec):
+    """The primitive of a group table. A device with another number of units in the pattern than in the table
+    is refused."""
+    nets = {letter: triple for letter, _, triple in spec["devices"].values()}
+    group = matched_group(layout, name, spec["kind"], spec["finger_width"], spec["length"], group_pattern(spec),
+                          nets, SUPPLIES[spec["kind"]], stack=spec.get("stack", 1))
+    for device, (letter, count, _) in spec["devices"].items():
+        if group.count(letter) != count:
+            raise DeviceError(f"{name}: {device} has {group.count(letter)} units in the pattern, not {count}")
+    return primitive(layout, group)
 
 
 # VIEWS

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -157,12 +158,19 @@ class Routing:
         raise RouteError(f"no terminal on net {net!r}")
 
 
-def _space(metal, first, second):
-    wide = pdk.rule_dbu("Mn_e_w" if metal != "Metal1" else "M1_e_w")
+@functools.lru_cache(maxsize=None)
+def _spacing_rules(metal):
+    """(wide width, space, wide space) in dbu. Read once, since each look-up finds the kit's file again and the
+    collision checks ask for them several hundred thousand times in a large cell."""
     prefix = "Mn" if metal != "Metal1" else "M1"
+    return pdk.rule_dbu(f"{prefix}_e_w"), pdk.rule_dbu(f"{prefix}_b"), pdk.rule_dbu(f"{prefix}_e")
+
+
+def _space(metal, first, second):
+    wide, space, wide_space = _spacing_rules(metal)
     if min(first.width(), first.height()) > wide or min(second.width(), second.height()) > wide:
-        return pdk.rule_dbu(f"{prefix}_e")
-    return pdk.rule_dbu(f"{prefix}_b")
+        return wide_space
+    return space
 
 
 def _gap(first, second):

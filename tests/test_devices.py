@@ -170,3 +170,25 @@ def test_narrow_stack_inner_strips_meet_metal1_area():
         assert piece.count() == 1
         assert piece.area() * pdk.DBU ** 2 >= pdk.rule("M1_d") - 1e-9
         assert piece.bbox().bottom == strip.bottom, "grown upwards, away from the gate pads"
+
+
+# GROUP TABLES
+
+SWITCHES = {"kind": "nmos", "finger_width": 0.5, "length": 0.5, "pattern": [["D", "A", "A", "B", "D"]],
+            "devices": {"switch_a": ("A", 2, ("X", "EN", "VSS")), "switch_b": ("B", 1, ("Y", "EN", "VSS"))}}
+
+
+def test_group_table_gives_a_centroid_without_a_pattern():
+    table = {key: value for key, value in SWITCHES.items() if key != "pattern"}
+    table["devices"] = {"switch_a": ("A", 4, ("X", "EN", "VSS")), "switch_b": ("B", 2, ("Y", "EN", "VSS"))}
+    table["rows"] = 2
+    rows = devices.group_pattern(table)
+    assert [row[0] + row[-1] for row in rows] == ["DD", "DD"]
+    block = devices.group_block(pdk.new_layout(), "switches", table)
+    assert (block.group.count("A"), block.group.count("B")) == (4, 2)
+
+
+def test_group_table_refuses_a_pattern_with_other_counts():
+    table = dict(SWITCHES, devices=dict(SWITCHES["devices"], switch_b=("B", 2, ("Y", "EN", "VSS"))))
+    with pytest.raises(devices.DeviceError, match="switch_b has 1 units in the pattern, not 2"):
+        devices.group_block(pdk.new_layout(), "switches", table)
