@@ -174,3 +174,77 @@ def test_phase_bench_gives_no_watchdog_time_when_it_never_fires(tmp_path):
 def test_phase_bench_gives_no_figure_without_the_cell(tmp_path):
     figures = run_bench("fvc_phases.sp", "wrong_name.sp", AT_12_MHZ, tmp_path)
     assert not set(PHASE_FIGURES) & figures.keys()
+
+
+# TRIM DAC BENCH
+
+TRIM_STEPS = ("irp_code0_ua", "irp_code32_ua", "irp_code63_ua", "lsb_na", "dnl_least_lsb", "dnl_greatest_lsb",
+              "carry_step_lsb", "code_8ua")
+AT_LOW_BIAS = {**TYPICAL, "ibias_scale": 0.95}
+
+
+def test_trim_figures_of_a_linear_source(tmp_path):
+    figures = run_bench("trim_dac.sp", "trim_linear.sp", TYPICAL, tmp_path)
+    expected = {"irp_code0_ua": 6.0, "irp_code32_ua": 8.0, "irp_code63_ua": 9.9375, "lsb_na": 62.5,
+                "dnl_least_lsb": 1.0, "dnl_greatest_lsb": 1.0, "carry_step_lsb": 1.0, "code_8ua": 32,
+                "copy_phases_ratio": 1.0, "copy_ota_ratio": 1.0, "output_change_pct": 0.0, "idd_off_ua": 0.0}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-4), name
+
+
+@pytest.mark.parametrize("stand_in", ["trim_steps_a.sp", "trim_steps_b.sp"])
+def test_trim_steps_just_past_both_limits_in_either_order(tmp_path, stand_in):
+    figures = run_bench("trim_dac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["dnl_least_lsb"] == pytest.approx(0.49, abs=1e-3)
+    assert figures["dnl_greatest_lsb"] == pytest.approx(1.51, abs=1e-3)
+
+
+def test_trim_carry_step_is_the_step_into_code_32(tmp_path):
+    figures = run_bench("trim_dac.sp", "trim_carry.sp", TYPICAL, tmp_path)
+    assert figures["carry_step_lsb"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["dnl_greatest_lsb"] == pytest.approx(1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("stand_in, code", [("trim_nearest_above.sp", 32), ("trim_nearest_below.sp", 31)])
+def test_trim_code_nearest_8_ua_on_either_side(tmp_path, stand_in, code):
+    figures = run_bench("trim_dac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code_8ua"] == code
+
+
+@pytest.mark.parametrize("stand_in", ["trim_output_a.sp", "trim_output_b.sp"])
+def test_trim_output_change_takes_the_worse_end_in_either_order(tmp_path, stand_in):
+    figures = run_bench("trim_dac.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["output_change_pct"] == pytest.approx(0.101, abs=1e-4)
+
+
+def test_trim_copies_and_en_low_current_just_past_their_limits(tmp_path):
+    # The copies follow the reference, so a scaled IBIAS leaves their ratios alone.
+    figures = run_bench("trim_dac.sp", "trim_copies.sp", AT_LOW_BIAS, tmp_path)
+    assert figures["copy_phases_ratio"] == pytest.approx(0.89, abs=1e-4)
+    assert figures["copy_ota_ratio"] == pytest.approx(1.11, abs=1e-4)
+    assert figures["idd_off_ua"] == pytest.approx(0.11, abs=1e-5)
+
+
+@pytest.mark.parametrize("stand_in", ["trim_reversed_first.sp", "trim_reversed_later.sp"])
+def test_trim_bench_gives_no_steps_for_a_reversed_current(tmp_path, stand_in):
+    figures = run_bench("trim_dac.sp", stand_in, TYPICAL, tmp_path)
+    assert not set(TRIM_STEPS) & figures.keys()
+
+
+def test_trim_bench_gives_no_figure_without_the_cell(tmp_path):
+    figures = run_bench("trim_dac.sp", "wrong_name.sp", TYPICAL, tmp_path)
+    assert not figures
+
+
+# STEERING BENCH
+
+@pytest.mark.parametrize("stand_in", ["steering_a.sp", "steering_b.sp"])
+def test_steering_kicks_take_the_worse_crossing_and_either_sense(tmp_path, stand_in):
+    figures = run_bench("trim_steering.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["start_kick_mv"] == pytest.approx(51.0, abs=0.01)
+    assert figures["end_kick_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_steering_bench_gives_no_figure_without_the_cells(tmp_path):
+    figures = run_bench("trim_steering.sp", "wrong_name.sp", TYPICAL, tmp_path)
+    assert not figures

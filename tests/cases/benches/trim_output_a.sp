@@ -1,0 +1,21 @@
+* Trim stand-in: IRP falls by 0.101% from 0 to 1.5 V at code 63 and 0.05% at code 0.
+* Written by trim_standins.py.
+* The code is read from TRIM0 to TRIM5, and IRP = 6 uA + 62.5 nA x (code + small at or above
+* code_small + large at or above code_large), times (1 - slope x V(IRP)), while EN and RAMP are high.
+.subckt trim_dac VDD VSS IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RAMP RAMP_B IRP IBIAS_PHASES IBIAS_OTA
+rbias VDD IBIAS 1meg
+bcode CODE VSS v = u(v(TRIM0) - 1.65) + 2*u(v(TRIM1) - 1.65) + 4*u(v(TRIM2) - 1.65)
++ + 8*u(v(TRIM3) - 1.65) + 16*u(v(TRIM4) - 1.65) + 32*u(v(TRIM5) - 1.65)
+bon ON VSS v = u(v(EN) - 1.65)*u(v(RAMP) - 1.65)
+bslope SLOPE VSS v = 0.0003333333333333333 + (0.0006733333333333334 - 0.0003333333333333333)*v(CODE)/63
+birp VDD IRP i = v(ON)*(6e-06 + 62.5e-9*(v(CODE) + 0*u(v(CODE) - 10 + 0.5)
++ + 0*u(v(CODE) - 40 + 0.5)))*(1 - v(SLOPE)*v(IRP))
+* the copies follow the reference, which flows in rbias
+bphases IBIAS_PHASES VSS i = u(v(EN) - 1.65)*1.0*0.5*(v(VDD) - v(IBIAS))/1meg
+bota IBIAS_OTA VSS i = u(v(EN) - 1.65)*1.0*(v(VDD) - v(IBIAS))/1meg
+boff VDD VSS i = (1 - u(v(EN) - 1.65))*0
+.ends
+* Diode loads of the bench, here as resistors.
+.subckt sg13_hv_pmos d g s b w=1u l=1u ng=1 m=1
+r1 d s 100k
+.ends

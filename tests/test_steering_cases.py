@@ -1,0 +1,53 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "tests" / "cases" / "steering" / "run_cases.sh"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def netlists():
+    wanted = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("trim_dac", "fvc_phases")]
+    subprocess.run(["make", "-C", str(ROOT)] + [str(path.relative_to(ROOT)) for path in wanted], check=True,
+                   capture_output=True)
+    return wanted
+
+
+def run_cases(folder, trim_dac, fvc_phases):
+    result = subprocess.run([str(RUNNER), str(folder), str(trim_dac), str(fvc_phases)], capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def test_gates_crossing_at_half_supply_kick_the_source_harder(tmp_path):
+    # Schematic netlists, so that the case runs before the layouts are built.
+    code, figures = run_cases(tmp_path, *netlists())
+    assert code == 0
+    assert figures["low_start_kick_mv"] < 50
+    assert figures["low_end_kick_mv"] < 50
+    assert figures["mid_start_kick_mv"] > figures["low_start_kick_mv"]
+
+
+def test_cases_refuse_a_netlist_without_the_driver(tmp_path):
+    trim_dac, fvc_phases = netlists()
+    bare = tmp_path / "bare.spice"
+    bare.write_text("".join(line for line in trim_dac.read_text().splitlines(keepends=True)
+                            if not line.startswith("Xdrive_")))
+    code, figures = run_cases(tmp_path / "run", bare, fvc_phases)
+    assert code != 0
+    assert not figures
+
+
+def test_cases_refuse_a_missing_netlist(tmp_path):
+    code, figures = run_cases(tmp_path, tmp_path / "none.spice", tmp_path / "none.spice")
+    assert code != 0
+    assert not figures
