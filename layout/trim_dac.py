@@ -30,24 +30,14 @@ GROUPS = {
         "devices": {f"bit{bit}": (letter, 2 ** bit, (f"BIT{bit}", "IBIAS", "VDD"))
                     for bit, letter in zip(BITS, "ABCEFG")},
     },
-    # Eight rows of 15, since in ten rows the middle units lie more than 20 um from the ring's taps (LU.a).
+    # Eight rows of 16, since in ten rows the middle units lie more than 20 um from the ring's taps (LU.a).
     "trim_reference": {
         "kind": "pmos", "finger_width": 1.0, "length": 10.0, "rows": 8,
         "devices": {
             "diode": ("A", 16, ("IBIAS", "IBIAS", "VDD")),
             "base": ("B", 96, ("SUM", "IBIAS", "VDD")),
-            "copy": ("C", 4, ("COPY", "IBIAS", "VDD")),
-            "bias_top": ("E", 4, ("BIAS_TOP", "BIAS_TOP", "VDD")),
-        },
-    },
-    # the two switches matched, symmetric about the cascode
-    "steering": {
-        "kind": "pmos", "finger_width": 2.0, "length": 0.5,
-        "pattern": [["D", "A", "B", "C", "B", "A", "D"]],
-        "devices": {
-            "ramp_switch": ("A", 2, ("IRP", "GATE_RAMP", "SUM")),
-            "dump_switch": ("B", 2, ("VSS", "GATE_DUMP", "SUM")),
-            "dump_cascode": ("C", 1, ("VSS", "VCG", "SUM_DUMP")),
+            "copy": ("C", 8, ("COPY", "IBIAS", "VDD")),
+            "bias_top": ("E", 8, ("BIAS_TOP", "BIAS_TOP", "VDD")),
         },
     },
     # each bit's two switches side by side, out first
@@ -60,36 +50,51 @@ GROUPS = {
         },
     },
     "copies": {
-        "kind": "nmos", "finger_width": 0.5, "length": 5.0, "rows": 1,
+        "kind": "nmos", "finger_width": 0.5, "length": 5.0, "rows": 2,
         "devices": {
-            "copy_diode": ("A", 1, ("BIAS_N", "BIAS_N", "VSS")),
+            "copy_diode": ("A", 2, ("BIAS_N", "BIAS_N", "VSS")),
             "copy_phases": ("B", 2, ("IBIAS_PHASES", "BIAS_N", "VSS")),
             "copy_ota": ("C", 4, ("IBIAS_OTA", "BIAS_N", "VSS")),
-            "bias_sink": ("E", 4, ("VCG", "BIAS_N", "VSS")),
+            "bias_sink": ("E", 8, ("VCG", "BIAS_N", "VSS")),
         },
     },
 }
 
-# SINGLE DEVICES
-# One logic cell, rows as in the cell scripts, (name, kind, W, L, ng, (drain, gate, source)). The pull-downs'
-# sources are on VCG and their bodies on VSS. We took the order from searches outside the repository, first
-# over all orders of the other nine devices, then over the NMOS orders and the places of the two pull-ups on EN.
-# It gives the lowest cell in which every port keeps a free place for the router's stub. With the gate drivers
-# in a cell of their own, DRIVE_RAMP or DRIVE_DUMP found no such place in any order.
-SINGLE_PORTS = ("VDD", "VSS", "VCG", "BIAS_TOP", "EN", "EN_B", "COPY", "BIAS_N", "DRIVE_RAMP", "DRIVE_DUMP",
-                "GATE_RAMP", "GATE_DUMP")
-SINGLE_DEVICES = (
+# STEERING
+# The steering pair with the inverters that drive its gates, in one logic cell, so that each gate's wiring
+# stays a few um long. Each gate falls to VCG, and every femtofarad on it pours 2.3 V into VCG at each
+# falling edge. With the drivers in a cell of their own and the router between, each gate carried 40 fF of
+# wiring, and at 12 MHz the charge outran VCG's 1 uA of bias and lifted VCG by 0.55 V within four ramps.
+# Rows as in the cell scripts, (name, kind, W, L, ng, (drain, gate, source)). The switches take the order
+# A B B A about the dump cascode, and the pull-downs' sources are on VCG with their bodies on VSS.
+STEERING_PORTS = ("VDD", "VSS", "VCG", "EN", "SUM", "SUM_DUMP", "IRP", "DRIVE_RAMP", "DRIVE_DUMP", "GATE_RAMP",
+                  "GATE_DUMP", "DUMP")
+# The dump side's drains go to VSS, which a PMOS row may not reach inside the cell; DUMP meets VSS above.
+STEERING_NETS = tuple("VSS" if port == "DUMP" else port for port in STEERING_PORTS)
+STEERING_DEVICES = (
     ("gate_ramp_down", "nmos", 0.6, 0.45, 1, ("GATE_RAMP", "DRIVE_RAMP", "VCG")),
-    ("copy_off", "nmos", 0.3, 0.45, 1, ("BIAS_N", "EN_B", "VSS")),
     ("gate_dump_down", "nmos", 0.6, 0.45, 1, ("GATE_DUMP", "DRIVE_DUMP", "VCG")),
-    ("copy_enable", "nmos", 0.5, 0.45, 1, ("COPY", "EN", "BIAS_N")),
     ("gate_ramp_off", "pmos", 0.3, 0.4, 1, ("GATE_RAMP", "EN", "VDD")),
     ("gate_ramp_up", "pmos", 0.6, 0.4, 1, ("GATE_RAMP", "DRIVE_RAMP", "VDD")),
-    ("bias_cascode", "pmos", 0.5, 0.5, 1, ("VCG", "VCG", "BIAS_TOP")),
-    ("bias_decouple", "pmos", 10.0, 10.0, 1, ("VDD", "VCG", "VDD")),
-    ("bias_off", "pmos", 0.6, 0.4, 1, ("VCG", "EN", "VDD")),
-    ("gate_dump_off", "pmos", 0.3, 0.4, 1, ("GATE_DUMP", "EN", "VDD")),
+    ("ramp_switch_left", "pmos", 2.0, 0.5, 1, ("IRP", "GATE_RAMP", "SUM")),
+    ("dump_switch_left", "pmos", 2.0, 0.5, 1, ("DUMP", "GATE_DUMP", "SUM")),
+    ("dump_cascode", "pmos", 2.0, 0.5, 1, ("DUMP", "VCG", "SUM_DUMP")),
+    ("dump_switch_right", "pmos", 2.0, 0.5, 1, ("DUMP", "GATE_DUMP", "SUM")),
+    ("ramp_switch_right", "pmos", 2.0, 0.5, 1, ("IRP", "GATE_RAMP", "SUM")),
     ("gate_dump_up", "pmos", 0.6, 0.4, 1, ("GATE_DUMP", "DRIVE_DUMP", "VDD")),
+    ("gate_dump_off", "pmos", 0.3, 0.4, 1, ("GATE_DUMP", "EN", "VDD")),
+)
+STEERING = "steering"
+
+# SINGLE DEVICES
+# One logic cell, rows as in the cell scripts.
+SINGLE_PORTS = ("VDD", "VSS", "VCG", "BIAS_TOP", "EN", "EN_B", "COPY", "BIAS_N")
+SINGLE_DEVICES = (
+    ("copy_off", "nmos", 0.3, 0.45, 1, ("BIAS_N", "EN_B", "VSS")),
+    ("copy_enable", "nmos", 0.5, 0.45, 1, ("COPY", "EN", "BIAS_N")),
+    ("bias_cascode", "pmos", 1.0, 0.5, 1, ("VCG", "VCG", "BIAS_TOP")),
+    ("bias_decouple", "pmos", 20.0, 10.0, 2, ("VDD", "VCG", "VDD")),
+    ("bias_off", "pmos", 0.6, 0.4, 1, ("VCG", "EN", "VDD")),
 )
 SINGLES = "single_devices"
 
@@ -110,7 +115,7 @@ INSTANCES = {
 # in one row). Nets between the rows meet on trunks at the left, so the trim switches and their inverters
 # start their rows.
 FLOORPLAN = [
-    ["trim_switches", "trim_bits", "drive_ramp", "drive_dump", "enable_inverter", SINGLES, "steering"],
+    ["trim_switches", "trim_bits", "drive_ramp", "drive_dump", "enable_inverter", SINGLES, STEERING],
     ["trim_reference"],
     [*(f"trim_inverter{bit}" for bit in BITS), "copies"],
 ]
@@ -125,6 +130,8 @@ def draw_blocks(layout):
     blocks = {name: devices.group_block(layout, name, spec) for name, spec in GROUPS.items()}
     singles = logic.cell(layout, f"{CELL}_{SINGLES}", SINGLE_DEVICES, SINGLE_PORTS, labels=False)
     blocks[SINGLES] = logic.instance(layout, SINGLES, singles, SINGLE_PORTS)
+    steering = logic.cell(layout, f"{CELL}_{STEERING}", STEERING_DEVICES, STEERING_PORTS, labels=False)
+    blocks[STEERING] = logic.instance(layout, STEERING, steering, STEERING_NETS)
     # unlabelled, as in fvc_phases, so that only the top cell names nets
     cells = {name: module.block(layout, labels=False) for name, module in SUBCELLS.items()}
     for name, (cell_name, nets) in INSTANCES.items():

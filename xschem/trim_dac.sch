@@ -147,7 +147,7 @@ N 1700 30 1700 60 {lab=BIT5}
 C {lab_pin.sym} 1700 60 0 1 {name=l_1700_60 sig_type=std_logic lab=BIT5}
 N 1700 0 1740 0 {lab=VDD}
 C {lab_pin.sym} 1740 0 0 1 {name=l_1740_0 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=Mcopy[3:0]
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=Mcopy[7:0]
 l=10u
 w=1u
 ng=1
@@ -163,7 +163,7 @@ N 1940 30 1940 60 {lab=COPY}
 C {lab_pin.sym} 1940 60 0 1 {name=l_1940_60 sig_type=std_logic lab=COPY}
 N 1940 0 1980 0 {lab=VDD}
 C {lab_pin.sym} 1980 0 0 1 {name=l_1980_0 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Mbias_top[3:0]
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Mbias_top[7:0]
 l=10u
 w=1u
 ng=1
@@ -421,7 +421,7 @@ N 2100 300 2140 300 {lab=VDD}
 C {lab_pin.sym} 2140 300 0 1 {name=l_2140_300 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=Mbias_cascode
 l=0.5u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -435,7 +435,7 @@ N 1620 530 1620 560 {lab=VCG}
 C {lab_pin.sym} 1620 560 0 1 {name=l_1620_560 sig_type=std_logic lab=VCG}
 N 1620 500 1660 500 {lab=VDD}
 C {lab_pin.sym} 1660 500 0 1 {name=l_1660_500 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 500 0 0 {name=Mbias_decouple
+C {sg13g2_pr/sg13_hv_pmos.sym} 1840 500 0 0 {name=Mbias_decouple[1:0]
 l=10u
 w=10u
 ng=1
@@ -467,7 +467,7 @@ N 2100 530 2100 560 {lab=VCG}
 C {lab_pin.sym} 2100 560 0 1 {name=l_2100_560 sig_type=std_logic lab=VCG}
 N 2100 500 2140 500 {lab=VDD}
 C {lab_pin.sym} 2140 500 0 1 {name=l_2140_500 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2320 500 0 0 {name=Mbias_sink[3:0]
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 500 0 0 {name=Mbias_sink[7:0]
 l=5u
 w=0.5u
 ng=1
@@ -483,7 +483,7 @@ N 2340 530 2340 560 {lab=VSS}
 C {lab_pin.sym} 2340 560 0 1 {name=l_2340_560 sig_type=std_logic lab=VSS}
 N 2340 500 2380 500 {lab=VSS}
 C {lab_pin.sym} 2380 500 0 1 {name=l_2380_500 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Mcopy_diode
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Mcopy_diode[1:0]
 l=5u
 w=0.5u
 ng=1
