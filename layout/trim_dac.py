@@ -50,7 +50,7 @@ GROUPS = {
         },
     },
     "copies": {
-        "kind": "nmos", "finger_width": 0.5, "length": 5.0, "rows": 2,
+        "kind": "nmos", "finger_width": 1.0, "length": 10.0, "rows": 2,
         "devices": {
             "copy_diode": ("A", 2, ("BIAS_N", "BIAS_N", "VSS")),
             "copy_phases": ("B", 2, ("IBIAS_PHASES", "BIAS_N", "VSS")),

@@ -37,11 +37,11 @@ def test_gates_crossing_at_half_supply_kick_the_source_harder(tmp_path):
     assert figures["mid_start_kick_mv"] > figures["low_start_kick_mv"]
 
 
-def test_cases_refuse_a_netlist_without_the_driver(tmp_path):
+def test_cases_refuse_a_netlist_without_the_ramp_gate_drivers(tmp_path):
     trim_dac, fvc_phases = netlists()
     bare = tmp_path / "bare.spice"
     bare.write_text("".join(line for line in trim_dac.read_text().splitlines(keepends=True)
-                            if not line.startswith("Xdrive_")))
+                            if " GATE_RAMP DRIVE_RAMP " not in line.upper()))
     code, figures = run_cases(tmp_path / "run", bare, fvc_phases)
     assert code != 0
     assert not figures

@@ -468,8 +468,8 @@ C {lab_pin.sym} 2100 560 0 1 {name=l_2100_560 sig_type=std_logic lab=VCG}
 N 2100 500 2140 500 {lab=VDD}
 C {lab_pin.sym} 2140 500 0 1 {name=l_2140_500 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 500 0 0 {name=Mbias_sink[7:0]
-l=5u
-w=0.5u
+l=10u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -484,8 +484,8 @@ C {lab_pin.sym} 2340 560 0 1 {name=l_2340_560 sig_type=std_logic lab=VSS}
 N 2340 500 2380 500 {lab=VSS}
 C {lab_pin.sym} 2380 500 0 1 {name=l_2380_500 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Mcopy_diode[1:0]
-l=5u
-w=0.5u
+l=10u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -500,8 +500,8 @@ C {lab_pin.sym} 20 860 0 1 {name=l_20_860 sig_type=std_logic lab=VSS}
 N 20 800 60 800 {lab=VSS}
 C {lab_pin.sym} 60 800 0 1 {name=l_60_800 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=Mcopy_phases[1:0]
-l=5u
-w=0.5u
+l=10u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -516,8 +516,8 @@ C {lab_pin.sym} 260 860 0 1 {name=l_260_860 sig_type=std_logic lab=VSS}
 N 260 800 300 800 {lab=VSS}
 C {lab_pin.sym} 300 800 0 1 {name=l_300_800 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=Mcopy_ota[3:0]
-l=5u
-w=0.5u
+l=10u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos

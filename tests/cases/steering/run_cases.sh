@@ -5,15 +5,19 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
 test $# -eq 3 || { echo "usage: $0 RUNDIR TRIM_DAC_NETLIST FVC_PHASES_NETLIST" >&2; exit 2; }
 for netlist in "$2" "$3"; do test -f "$netlist" || { echo "missing $netlist" >&2; exit 1; }; done
-grep -q '^Xdrive_ramp ' "$2" || { echo "$2 has no steering driver to bypass" >&2; exit 1; }
+test "$(grep -ciE '^X[^ ]* (gate_ramp drive_ramp|gate_dump drive_dump) ' "$2")" -eq 4 ||
+  { echo "$2 has not the four steering gate drivers to bypass" >&2; exit 1; }
 mkdir -p "$1"
 trim=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 phases=$(cd "$(dirname "$3")" && pwd)/$(basename "$3")
 cd "$1"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
 sed -f "$here/mid_swing.sed" "$trim" > trim_dac_mid_swing.spice
+test "$(grep -ciE '^X[^ ]* (gate_ramp drive_ramp|gate_dump drive_dump) ' trim_dac_mid_swing.spice)" -eq 0 ||
+  { echo "the drivers of $2 were not all bypassed" >&2; exit 1; }
 # DECKS
 # The sign-off bench at tt, once with the drawn driver and once with the gates crossing at half supply.
+# Either netlist of trim_dac serves, the schematic's or signoff's extraction.
 for case in low mid; do
   dac=$trim
   test $case = mid && dac=$PWD/trim_dac_mid_swing.spice
