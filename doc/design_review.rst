@@ -66,7 +66,7 @@ Findings
      - Steering gates that cross at mid-swing turn both PMOS switches off and kick the source's drain from 0.80 V to 1.6 V.
      - low
      - Cross the gates low, so that both conduct briefly.
-     - ``unbuilt:cell:trim_dac`` and ``cfc_loop:spec:vpk_accuracy``.
+     - trim_dac's driver crosses them low, and its steering pair is the source's cascode, so the node that the plan's case kicked is SUM, with 632 fF of wiring besides the units' drains. Our rows ``steering_start_kick`` and ``steering_end_kick`` (T4 below), and ``cfc_loop:spec:vpk_accuracy``.
    * - R11
      - HV logic at 12 MHz draws 14 uA, not 3, the spare time at 12 MHz is 34 ns and a 0.3 ns skew costs 0.1% after trim.
      - low
@@ -191,12 +191,12 @@ The phase generator's circuit, its rows and the block's bias distribution (doc/f
      - The bias copies that feed fvc_phases are not drawn. Scaling the share, every row held within about 15% of 0.5 uA, while at 0.7 times the watchdog read 1.506 us and at 0.02 times nothing expired, so a dead copy would take the watchdog with it. The copies add about 2 uA that the budget does not list.
      - low
      - Size the copies with the trim DAC, to within 15%, and add them to the budget.
-     - ``unbuilt:part:bias_copies``.
+     - Our rows ``bias_copy_phases`` and ``bias_copy_ota`` (within 10% at every corner) and their mismatch rows (within 15% in each of 40 samples at tt). The copies' currents are in doc/trim_dac.md and doc/fvc_phases.md.
    * - P4
      - EN rising while VCMP already runs gave no XFER or RST for two VD50 periods, and XFER and RST within 5% only 0.76 to 1.09 us after EN, while the IBIAS line settled from VDD.
      - low
      - fvc_phases no longer lifts the line while EN is low, so the line is ready when EN rises as long as the reference keeps sinking. Whether the trim DAC's copy keeps running while EN is low is the trim DAC's choice, against the fvc row on the current with EN low.
-     - ``unbuilt:part:bias_copies``. The sign-off bench keeps its reference sinking through EN low.
+     - trim_dac stops its copies while EN is low, to meet the converter's row on the current with EN low, so fvc_phases's line settles again after EN rises. The fvc issue's EN cases take it on. The sign-off bench keeps its reference sinking through EN low.
    * - P5
      - The note's schematic figures came from a netlist before the snap PMOS moved.
      - low
@@ -206,7 +206,7 @@ The phase generator's circuit, its rows and the block's bias distribution (doc/f
      - RAMP and RAMP_B cross at 1.36 to 1.86 V, near mid-swing, where the plan asks the steering gates to cross low. With its stand-in steering pair the mid-swing crossing kicked the source's drain by 0.40 V but left less VPK error after trim than a crossing 0.5 ns low.
      - low
      - None in fvc_phases, which gives matched edges. The steering driver of the trim DAC decides the crossing, with the real source.
-     - ``unbuilt:part:ramp_source``.
+     - trim_dac's NAND pair makes the gates cross low, and our rows ``steering_start_kick`` and ``steering_end_kick`` judge the source's drain at 12 MHz on the extracted cells. The low and mid-swing cases are in doc/trim_dac.md, and finding T4 below.
    * - P7
      - After VCMP stops and starts again, WATCHDOG falls only 0.7 to 0.8 ns before the first XFER, so a slow precharge driver could still hold C2 at VDD at the first transfer.
      - low
@@ -214,6 +214,48 @@ The phase generator's circuit, its rows and the block's bias distribution (doc/f
      - ``unbuilt:part:precharge_switch``.
 
 Checked and found sound by the helper, on the schematic netlist before the EN gating and the line's decoupling: RAMP's and RAMP_B's width errors within 0.08 ns, gaps of at least 1.15 ns, XFER 7.9 to 12.5 ns, RST 23 to 36 ns and at least 31 ns of spare at 12 MHz over 60 schematic runs at 3.0 to 3.6 V; duty 0.1 and 0.9; 16 MHz at sf_hot and 3.6 V with 10.9 ns of spare; a mismatch sigma of 0.10 ns on XFER and 7 ns on the watchdog; the watchdog silent while VCMP runs at 2 MHz and forcing 0.43 to 1.26 us after the last edge; VCMP stopping and starting; EN rising within a ns of a VCMP edge; the IBIAS_OTA port, since a current-mode share for cfc_ota needs one port more; and the bias's start-up, which has no self-biased loop.
+
+The trim DAC
+------------
+
+trim_dac (doc/trim_dac.md) changes the plan in four places: the steering pair is the source's cascode, with its gates swinging between VCG and VDD; the step is 62.5 nA, a sixteenth of IBIAS, so IRP reaches 9.94 uA at code 63 rather than 10 uA; the block's diode is sixteen of the DAC's own units; and EN low stops the bias copies. A helper with no part in the design was given the specification, the plan's paragraphs on the ramp, the trim and the budgets, the design note and the schematic netlist, with fvc_phases's extracted netlist for RAMP's edges, and worked cases to break it. It made 51 ngspice runs on the kit's HV models: all five corners in DC, tt, ss_hot and ff_cold in transient with single runs at sf_hot and fs_cold, 3.0 and 3.6 V, and 80 mismatch samples at tt, ff_cold and ss_hot. Its stand-ins were a linear C1 with an NMOS reset, a transmission gate into a C2 of 0.3 C1, and fixed voltages on the copies' outputs. It ran nothing on a layout, and its netlist had the cascode bias at 1 uA and the copies' NMOS at 0.5 um x 5 um, as the cell stood then. Its cases follow, in our words, with what we did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - What covers it here
+   * - T1
+     - The array's gate, IBIAS, carries about 8 pF of unit gates and only the diode drives it. When SUM swings towards VDD and back, the units' drains pull it by 25 to 54 mV, and it recovers with a time constant near 0.6 us. After EN rises, the first ramps carry 28 to 45% too much charge, 5 to 6% still 1.7 to 2.1 us later. After VCMP stalls for 1.26 us with RAMP high, C1 reaches VDD, and the first ramps after the restart carry 21% too much, 1.2% still after 1.7 us. The note's claim that the array's gate stays put with EN low did not hold.
+     - medium
+     - Open. A low-impedance drive of the array's gate, or a clamp that keeps SUM near its level when the ramp side runs out of compliance. We corrected the note. Both cases err towards a high VPK, the direction in which the loop starts and recovers, and the closed-loop start bench will judge them.
+     - ``miss:case:trim_en_settle`` on signoff/pending, from the EN-rising deck of benches/trim_design. The stall case has no deck of ours yet.
+   * - T2
+     - With mismatch the copies left the 15% band: at ff_cold, 20 samples, fvc_phases's copy reached +21.7% and cfc_ota's +19%, with sigmas of 4.4 and 5.3% and a systematic +3.7% from the drains' voltages.
+     - medium
+     - The copies' NMOS units grew to 1 um x 10 um at the same current density, which halves their mismatch and their output conductance.
+     - Our mismatch rows ``bias_copy_phases_mismatch`` and ``bias_copy_ota_mismatch``, and the nominal rows at every corner.
+   * - T3
+     - The cell draws 12.2 uA at tt with the diode, against the budget's 10 plus 2 uA, and IRP with its dump is 10.44 uA at ff_cold against the 10 uA line. The copy feed had no line.
+     - low
+     - None in the circuit. With the cascode bias at 2 uA the cell draws 13.5 uA at tt (doc/trim_dac.md), which the supply row of the whole block judges.
+     - ``cfc_loop:spec:supply_current``.
+   * - T4
+     - At sf_hot, 3.6 V and 12 MHz the steering gates cross at 2.45 to 2.6 V, above SUM's level less a threshold, so both sides are off for a moment and SUM moves by 34 mV against 21 mV at tt. The charge per ramp did not change (-0.27%). The NAND pair's outputs are 0.1 ns apart, so the inverters' thresholds set the crossing.
+     - low
+     - None. SUM carries 632 fF of wiring besides the units' drains on the extracted cell, so a moment with both sides off moves it by millivolts. Gates crossing at mid-swing move it by 10.7 and 12.2 mV there against 8.6 and 11.1 mV with the drawn driver (doc/trim_dac.md).
+     - Our rows ``steering_start_kick`` and ``steering_end_kick`` at all five corners at 3.3 V. No run of ours at 3.6 V.
+   * - T5
+     - Changing TRIM in mid-ramp moves that ramp's charge by about one step beyond the time-weighted expectation, +6.3 fC from code 31 to 32 and -6.7 fC back.
+     - low
+     - None. TRIM is static in the converter. The transfer bench's code search sets a code between runs, never within a ramp.
+     - The transfer issue's bench.
+
+Checked and found sound by the helper: every step within 0.001 LSB of one LSB at all five corners and within 0.22 LSB over its 80 mismatch samples; IRP at codes 0 and 63 covering C1 from 0.79 to 1.18 pF, with the best codes at 52.1 and 13.7 for 1.1 and 0.9 pF; IRP within 0.003% over an output of 0 to 1.5 V at every corner and supply, and over VDD from 3.0 to 3.6 V; about 1 V across the units at every corner and supply; the ramp's charge at 6, 9.5 and 12 MHz within 0.07% after a trim at 9.5 MHz at tt, ss_hot and ff_cold; the gates' on-time within 0.11 ns of RAMP's width; VCG's ripple of 28 to 38 mV a falling edge; and at most 1.1 nA beyond the reference with EN low.
 
 Not covered yet
 ---------------

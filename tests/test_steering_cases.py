@@ -28,13 +28,28 @@ def run_cases(folder, trim_dac, fvc_phases):
     return result.returncode, figures
 
 
-def test_gates_crossing_at_half_supply_kick_the_source_harder(tmp_path):
-    # Schematic netlists, so that the case runs before the layouts are built.
-    code, figures = run_cases(tmp_path, *netlists())
+@pytest.fixture(scope="module")
+def schematic_cases(tmp_path_factory):
+    # Schematic netlists, so that the cases run before the layouts are built.
+    return run_cases(tmp_path_factory.mktemp("steering"), *netlists())
+
+
+def test_drawn_driver_holds_the_source_within_50_mv(schematic_cases):
+    code, figures = schematic_cases
     assert code == 0
     assert figures["low_start_kick_mv"] < 50
     assert figures["low_end_kick_mv"] < 50
+
+
+def test_gates_crossing_at_half_supply_kick_harder_as_a_ramp_starts(schematic_cases):
+    _, figures = schematic_cases
     assert figures["mid_start_kick_mv"] > figures["low_start_kick_mv"]
+
+
+def test_gates_crossing_at_half_supply_kick_harder_as_a_ramp_stops(schematic_cases):
+    # With the extracted fvc_phases this case misses (miss:case:steering_mid_swing_end on signoff/pending).
+    _, figures = schematic_cases
+    assert figures["mid_end_kick_mv"] > figures["low_end_kick_mv"]
 
 
 def test_cases_refuse_a_netlist_without_the_ramp_gate_drivers(tmp_path):

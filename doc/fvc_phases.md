@@ -46,21 +46,22 @@ Logic devices are NMOS 0.3 um x 0.45 um and PMOS 0.6 um x 0.4 um, the least HV s
 
 The block has one IBIAS pin, and the chip's reference sinks 1 uA out of it. Every cell of the block that needs bias has an IBIAS pin of the same kind, a PMOS diode to VDD inside that receives a current sunk out of the pin, so each cell's benches draw its share times ibias_scale out of that pin.
 
-- The block's pin feeds the converter's IBIAS port. The trim DAC holds the block's PMOS diode, four units of 1 um x 2 x 10 um, the same unit and gate voltage as cfc_ota's diode. It is also the reference of the IRP mirror, so the trimmed current is one mirror away from the pin.
+- The block's pin feeds the converter's IBIAS port. The trim DAC holds the block's PMOS diode, sixteen of its own 1 um x 10 um units at 62.5 nA each (doc/trim_dac.md). It is also the reference of the IRP mirror, so the trimmed current is one mirror away from the pin.
 - The trim DAC also holds NMOS copies that sink 0.5 uA out of fvc_phases's IBIAS pin and 1 uA out of cfc_ota's. The second leaves the converter through a port of its own, IBIAS_OTA, so cfc_ota stays as drawn and signed off.
 - fvc_phases must have a diode line of its own. The delay cells' sources and the switching nets beside the line kick it at every edge. With XMbias_decouple the line moves by 9.8 mV peak to peak on the schematic and 78 mV on the extracted cell, at tt and 12 MHz (ripple_tt.cir of the design decks at commit 4d6c900). In a trial on the extracted cell without the decoupling, not committed, it moved by 334 mV. The IRP source's gates must not see that.
 
 | Branch | Cell | Current at tt | State |
 |---|---|---|---|
-| the pin into the block's diode, the IRP reference | trim_dac | 1.0 uA | trim DAC issue |
-| IRP source | trim_dac | 6 to 10 uA | trim DAC issue |
-| NMOS copy sinking fvc_phases's IBIAS | trim_dac | 0.5 uA | trim DAC issue |
-| NMOS copy sinking cfc_ota's IBIAS | trim_dac | 1.0 uA | trim DAC issue |
+| the pin into the block's diode, the IRP reference | trim_dac | 1.0 uA | built |
+| IRP source with its dump | trim_dac | 9.94 uA at every code | built |
+| PMOS copy into the NMOS diode, and the cascode bias | trim_dac | 0.25 and 1.0 uA | built |
+| NMOS copy sinking fvc_phases's IBIAS | trim_dac | 0.5 uA | built |
+| NMOS copy sinking cfc_ota's IBIAS | trim_dac | 1.0 uA | built |
 | fvc_phases's diode, two units | fvc_phases | 0.5 uA | built |
 | delay cell sources, only while a cell runs | fvc_phases | 5.4 uA (gap), 2.7 uA (transfer and reset), 0.25 uA (each watchdog timer), from sources_tt.cir | built |
 | cfc_ota's diode, CASC_N branch and start-up pull-up | cfc_ota | 1.0, 0.5 and 0.25 uA (op_tt.cir, doc/cfc_ota.md) | built, unchanged |
 
-The trim DAC's copies need an NMOS gate line, made by a PMOS copy into an NMOS diode, whose current the trim DAC issue sets.
+The trim DAC's copies take their NMOS gate line from four units of its array through an NMOS diode at 0.25 uA. EN low stops them, so fvc_phases's line rises towards VDD while EN is low (doc/trim_dac.md).
 
 ## Layout
 
@@ -186,7 +187,7 @@ All six EN cases read 0 ns of overlap on the schematic and on the extracted netl
 
 ## Not yet done
 
-- The bias copies that sink fvc_phases's IBIAS are the trim DAC's, and not drawn (`unbuilt:part:bias_copies`). Every row holds within about 15% of the 0.5 uA share by the design review's scaling on the schematic (P3 in doc/design_review.rst), so the copies must be held to that. Whether the copy runs while EN is low decides how long the line takes to settle after EN rises, since fvc_phases no longer lifts the line itself (P4).
+- The bias copies that sink fvc_phases's IBIAS are the trim DAC's (doc/trim_dac.md). Every row holds within about 15% of the 0.5 uA share by the design review's scaling on the schematic (P3 in doc/design_review.rst), and our rows hold the copy to that. The copy stops while EN is low, so the line settles again after EN rises (P4), which the fvc issue's EN cases take on.
 - RAMP and RAMP_B cross near mid-swing. The plan asks the steering gates to cross low, which the trim DAC's steering driver has to decide with the real source (P6).
 - WATCHDOG falls less than 1 ns before the first XFER after VCMP restarts, which the fvc cell's precharge driver has to respect (P7).
 - The supply current at 12 MHz is 17.4 uA at tt against the 15.5 uA that the plan gives logic, delay cells and watchdog together.

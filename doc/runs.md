@@ -41,10 +41,13 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | caps_ac, five corners | 5 | 1.5 | 0.3 |
 | cint_ac, tt | 1 | 0.3 | 0.3 |
 | fvc_phases, four fcmp and duty cases at five corners | 20 | 490 | 24.5 |
+| trim_dac, 64 codes, three output sweeps and EN low, five corners and 40 samples at tt | 45 | about 1150 | 25 to 26 |
+| trim_steering, fvc_phases and trim_dac at 12 MHz, five corners | 5 | about 400 | 74 to 90 |
 
 - Most of an ota_dc run is ngspice reading the kit's models. The operating point itself takes 14 Newton iterations from the starting guesses.
 - The nine ota_ac runs at fs_cold still fall back to gmin stepping and take 7.7 to 12.9 s each. The other 36 take 1.4 to 2.2 s.
 - The last three rows are the runs of the CI run at 883462d and of a sign-off run at aab354a, the cell before the stacks, run four at a time, each pinned to a core of its own. The same cell's benches took 363 CPU s there against 345 s in the first measurement.
 - The stacked cell's runs take 1.6 to 1.8 times as long. Newton needs 63 iterations at tt in ota_ac before and after, and the time goes into the larger netlist, 2794 circuit equations against 1864, and its subcircuit expansion, 1.5 s against 0.56 s.
 - The fvc_phases row comes from the 20 run.sp files of the sign-off run at 4d6c900, run again four at a time on the 8-core machine while other simulations ran. Each run simulates 4.4 to 5.0 us of the extracted cell, 158 devices before signoff's LVS merges the parallel ones into 156, at 4.6 to 6.2 CPU s per simulated us, against the plan's 8 s for a stand-in of the whole block.
+- The trim rows come from run.sp files of the sign-off run at 0f2abf6, tt and fs_cold of each bench, run four at a time on the 8-core machine with little else running. Each trim_dac run holds 64 operating points, and each starts at gmin stepping (doc/trim_dac.md). The whole sign-off run at 0f2abf6 took 480 s and 2597 CPU s on 8 cores.
 - The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches took 5.8 before the stacks and take 10.2 now, and the capacitor benches add 2 s.

@@ -8,7 +8,7 @@ tayprim draws matched groups of the kit's 3.3 V devices and the wiring, taps and
 |---|---|
 | pdk | the kit folder from `$PDK_ROOT`, the SG13_dev library, `rule(name)`, `layer(layout, name, purpose)` |
 | pattern | pure-Python placement: `interdigitated`, `common_centroid`, `centred_array`, `centroid`, `ratio_counts` |
-| devices | `mos` (one PCell with its gate joined and contacted, optionally a series stack), `matched_group`, `primitive` |
+| devices | `mos` (one PCell with its gate joined and contacted, optionally a series stack), `matched_group`, `primitive`, and `group_block`, which draws a group from a table of devices with unit counts and checks the counts against its pattern |
 | guard | `ring`, a closed p+ or n+ tap ring with contacts all round |
 | diff_pair | a differential pair, ABBA or two-dimensional, dummies at both ends, at most 10 fingers a side |
 | mirror | a current mirror of any integer ratio, interdigitated or two-dimensional, with dummies |
