@@ -34,7 +34,8 @@ xota_3b ota_diode ota_diode ota_3 vdd sg13_hv_pmos w=1u l=10u ng=1 m=1
 xota_4a ota_4 ota_diode vdd vdd sg13_hv_pmos w=1u l=10u ng=1 m=1
 xota_4b ota_diode ota_diode ota_4 vdd sg13_hv_pmos w=1u l=10u ng=1 m=1
 * A step is 0.8% of IRP and one unit's mismatch moves it by a few tenths of a percent. At the
-* default reltol of 1e-3 the bias line settled 2 mV off and steps read from -0.1 to 2.1 LSB.
+* default reltol of 1e-3 a first form of this bench read steps from -0.1 to 2.1 LSB on a prototype
+* of the cell, whose steps at reltol 1e-6 read 0.999 to 1.000 LSB.
 * Every operating point here failed its first Newton run, so noopiter starts each at gmin stepping,
 * which halved the run time at tt.
 .option reltol=1e-5 abstol=1e-14 vntol=1e-7 noopiter
@@ -61,6 +62,7 @@ while code < 64
   alter vtrim5 dc = supply*floor(code/32)
   op
   let irp_now = i(virp)
+  * $& keeps six digits, 0.0002 LSB at code 63
   set irp_list = ( $irp_list $&irp_now )
   let code = code + 1
 end

@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, with trim_dac | b6b2a97 | 2 | 1509 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc_phases and its cells | 72f4fa9 | 2 | 478 | exit 0, SIGNOFF OPEN |
 | the same, before them | fb20b64 | 2 | 178 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole | 883462d | 2 | 389 | exit 0, SIGNOFF OPEN |
@@ -20,7 +21,8 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `signoff run signoff/cfc_loop.toml` after the build, with fvc_phases | 4d6c900 | 8 | 137 | SIGNOFF OPEN |
 | `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
-- The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9).
+- The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
+- trim_dac takes CI from 481 s at b778321 (the previous issue's closing run) to 1509 s at b6b2a97. The spec check took 1182 s of it, and the trim benches' 50 runs, about 1550 CPU s (see Benches), are most of the growth. The tests took 139 s, of which the steering cases on the schematic netlists about 130 s. The plan holds CI under 45 minutes on 2 cores, and this run took 25.
 - fvc_phases and its eight cells add 300 s to CI, from the runs of fb20b64 and 72f4fa9, both on fresh clones on this machine. The first ran alone. During the second, other simulations ran on the six cores that CI was not pinned to. The previous record of fb20b64 is 370 s, so load moves a whole run by more than a minute. The spec check took 390 s at 72f4fa9, and the fvc_phases bench's 20 runs, about 490 CPU s (see Benches), are most of the growth. drc, lvs, pex and the faults grew by a few seconds each.
 - At 883462d the spec check took 294 s against 234 s at 39be88f. The stacks and the fold give the extracted OTA 193 devices against 130, 66 of them dummies against 27, and every OTA bench run takes longer (see Benches).
 - The capacitor cells add 35 s to CI, from the two runs of 4f38160 and 7141e13 made one after the other. The sign-off parts that grew are drc (19 to 29 s), lvs and pex (2 to 12 s each), spec (224 to 234 s) and faults (21 to 24 s), and the tests took 8 s more. An earlier run of 4f38160 took 219 s, so the machine's load moves a whole run by more than the cells add.
