@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by draw_trim_dac.py.} -400 -100 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=IBIAS}
