@@ -37,7 +37,7 @@ Each steering gate falls to VCG, so every femtofarad on it pours 2.3 V of charge
 
 ## Layout
 
-layout/trim_dac.py draws the cell with tayprim: the two unit arrays, the trim switches and the NMOS copies as group tables (`devices.group_block`), the steering pair with its drivers and the remaining single devices as logic cells, and the inverters and NAND gates from their own scripts. The bits' row holds the switches that take them, the drivers and the steering cell, so IRP lies at the right edge. The reference array takes the middle row alone, which keeps the cell 226 um wide against 407 um with both arrays in one row.
+xschem/draw_trim_dac.py writes the schematic, xschem/trim_dac.sch, and a test holds the two together, so a change to the circuit goes into the script. layout/trim_dac.py draws the cell with tayprim: the two unit arrays, the trim switches and the NMOS copies as group tables (`devices.group_block`), the steering pair with its drivers and the remaining single devices as logic cells, and the inverters and NAND gates from their own scripts. The bits' row holds the switches that take them, the drivers and the steering cell, so IRP lies at the right edge. The reference array takes the middle row alone, which keeps the cell 226 um wide against 407 um with both arrays in one row.
 
 - trim_reference has eight rows of 16. In ten rows its middle units lay more than 20 um from the ring's taps and DRC's latch-up rule LU.a failed.
 - SUM, VCG, GATE_RAMP and GATE_DUMP are labelled in the top cell, so benches probe them on the extracted netlist.
