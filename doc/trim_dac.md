@@ -105,7 +105,7 @@ At tt and code 32 the cell draws 13.45 uA from VDD (op_tt.cir of benches/trim_de
 
 ## Cross-checks
 
-- **IRP at code 32 by hand.** The base's 96 units and bit 5's 32 units against the diode's 16 give IRP = 128/16 x 1 uA = 8.000 uA. The sign-off run at commit 0f2abf6 reads 8.0039 uA at tt on the extracted cell, 0.05% above, about what the units' 0.22 V more drain voltage than the diode's gives at their output conductance.
+- **IRP at code 32 by hand.** The base's 96 units and bit 5's 32 units against the diode's 16 give IRP = 128/16 x 1 uA = 8.000 uA. The sign-off run at commit 0f2abf6 reads 8.0039 uA at tt on the extracted cell, 0.05% above, with the units at 0.22 V more drain voltage than the diode (op_tt.cir).
 - **Step mismatch by Pelgrom.** The kit's HV PMOS mismatch is 4.5 mV um in threshold, 0.4% um in current factor and 3 nm in width. With 10 um2 of gate and a gm/ID of 8.507 per volt at tt (op_tt.cir), one unit's current sigma is the root sum of squares of 8.507 x 1.423 mV = 1.211%, 0.126% and 0.3%, which is 1.254%. The step into code 32 takes the difference of 32 and 31 independent units, so its sigma is 1.254% x sqrt(63) = 0.0995 LSB. The 40 samples of the sign-off run at commit 0f2abf6 give 0.114 LSB about a mean of 1.004 LSB, 15% above the estimate, where 40 samples leave about 11% of sampling spread on a sigma.
 
 ## Run times
@@ -117,11 +117,11 @@ We ran the run.sp files of the sign-off run at commit 0f2abf6 again on this mach
 | trim_dac, 64 operating points, three output sweeps and EN low | 5 corners and 40 samples | 25 to 26 | about 1150 |
 | trim_steering, 0.86 us with fvc_phases | 5 corners | 74 to 90 | about 400 |
 
-- The 64 codes take one ngspice run for each corner and sample, as the issue asks. Every operating point failed its first Newton run, so the bench starts each one at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s.
+- The 64 codes take one ngspice run for each corner and sample. Every operating point failed its first Newton run, so the bench starts each one at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s.
 - The whole sign-off run at commit 0f2abf6 took 480 s of wall time and 2597 CPU s on 8 cores.
 
 ## Not yet done
 
 - The array's gate recovers from a large swing of SUM only in microseconds (T1 above), after EN rises or a stall.
 - No run of ours at 3.0 or 3.6 V, and no mismatch at the corners other than tt. The review's runs covered both on the schematic.
-- The cell is 226 um x 114 um against the plan's 50 um x 40 um.
+- The cell is 226 um x 115 um against the plan's 50 um x 40 um.
