@@ -1,13 +1,9 @@
 #!/bin/sh
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
-# The schematic's netlist, or the one given second (signoff's extraction, for example).
-netlist=$(cd "$here/../.." && pwd)/build/netlist/fvc_phases.spice
-if [ -n "${2:-}" ]; then netlist=$(cd "$(dirname "$2")" && pwd)/$(basename "$2"); fi
-test -f "$netlist" || { echo "missing $netlist" >&2; exit 1; }
-grep -qi '^\.subckt fvc_phases ' "$netlist" || { echo "$netlist has no fvc_phases" >&2; exit 1; }
-mkdir -p "$1" && cd "$1"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
+. "$here/../design_netlist.sh"
+design_netlist fvc_phases "$1" "${2:-}"
+cd "$1"
 
 # SOURCE DECKS
 sources() {

@@ -1,13 +1,9 @@
 #!/bin/sh
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
-# The schematic's netlist, or the one given second (signoff's extraction, for example).
-netlist=$(cd "$here/../.." && pwd)/build/netlist/trim_dac.spice
-if [ -n "${2:-}" ]; then netlist=$(cd "$(dirname "$2")" && pwd)/$(basename "$2"); fi
-test -f "$netlist" || { echo "missing $netlist" >&2; exit 1; }
-grep -qi '^\.subckt trim_dac ' "$netlist" || { echo "$netlist has no trim_dac" >&2; exit 1; }
-mkdir -p "$1" && cd "$1"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
+. "$here/../design_netlist.sh"
+design_netlist trim_dac "$1" "${2:-}"
+cd "$1"
 
 # OPERATING POINT DECKS
 # Code 32, RAMP high, the output at 0.5 V; the bit-0 unit's gm and current for the Pelgrom estimate.
