@@ -718,7 +718,7 @@ def _rail(block, net):
     return max((box for box in boxes if box.width() == widest), key=lambda box: box.top)
 
 
-def place_and_route(top, rows, spacing=None, rails=("VSS", "VDD")):
+def place_and_route(top, rows, spacing=None, rails=("VSS", "VDD"), first=()):
     """route.place_and_route for rows of cells, with the rails of the supplies joined along each row.
 
     Neighbours in a row that both have a rail of a supply are bridged in Metal2 through the gap between
@@ -743,7 +743,7 @@ def place_and_route(top, rows, spacing=None, rails=("VSS", "VDD")):
                 run.append((block.name, found))
             if len(run) > 1:
                 runs.append((net, run))
-    routing = route.place_and_route(top, routed, spacing=spacing)
+    routing = route.place_and_route(top, routed, spacing=spacing, first=first)
     width = _width("Metal2")
     for net, run in runs:
         for (first, left), (second, right) in zip(run, run[1:]):

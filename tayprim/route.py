@@ -219,13 +219,15 @@ def default_spacing():
     return pdk.snap_up(pdk.rule_dbu("NW_b1"))
 
 
-def place_and_route(top, rows, nets=None, spacing=None, origin=(0, 0)):
+def place_and_route(top, rows, nets=None, spacing=None, origin=(0, 0), first=()):
     """Place rows of blocks (row 0 at the bottom, blocks left to right) and join their terminals.
 
     Each block's terminals are Metal2 boxes by net. A Metal3 stub rises from one terminal per block
     and net into the channel above the block's row, where the net has one Metal4 track. A net found
     in several channels joins them with one Metal5 trunk left of the rows. Nothing is drawn unless
     every shape keeps its spacing to other nets and to the blocks' own upper metal.
+    Tracks follow the nets' order from the bottom of each channel, and the nets named in first come
+    before all others, so that their stubs stay short.
     """
     if not rows or any(not row for row in rows):
         raise RouteError("place_and_route needs one or more non-empty rows")
@@ -248,7 +250,10 @@ def place_and_route(top, rows, nets=None, spacing=None, origin=(0, 0)):
     for net in nets:
         if len(owners.get(net, [])) < 2:
             raise RouteError(f"net {net!r} has terminals in {len(owners.get(net, []))} block(s); routing needs two")
-    nets = list(nets)
+    unknown = [net for net in first if net not in nets]
+    if unknown:
+        raise RouteError(f"nets {unknown} to route first are not routed")
+    nets = list(first) + [net for net in nets if net not in first]
 
     pitch = {metal: track_pitch(metal) for metal in (STUB, TRACK, TRUNK)}
     width = {metal: wire_width(metal) for metal in (STUB, TRACK, TRUNK)}
