@@ -19,10 +19,15 @@ UNIT_SIDE = 7.795  # um
 SIDES = {"A": "bottom", "B": "top"}
 
 
+def draw(layout):
+    """The array in layout, for this cell or a level above; returns the array."""
+    return cap_array.cap_array(layout, CELL, COUNTS, NETS, ROWS, COLUMNS, UNIT_SIDE, supply="VSS", sides=SIDES)
+
+
 def build():
     """The cell in a fresh layout; returns (layout, top cell, array)."""
     layout = pdk.new_layout()
-    array = cap_array.cap_array(layout, CELL, COUNTS, NETS, ROWS, COLUMNS, UNIT_SIDE, supply="VSS", sides=SIDES)
+    array = draw(layout)
     return layout, array.cell, array
 
 

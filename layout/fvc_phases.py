@@ -84,15 +84,27 @@ class LayoutError(Exception):
     pass
 
 
+def draw_blocks(layout, net=str, cells=None):
+    """Every block of the floorplan, by name, its nets renamed by net for a level above that places them.
+
+    cells holds subcells already drawn in layout, by name, and takes those drawn here.
+    """
+    cells = {} if cells is None else cells
+    # the level above ties ports of some instances together, so the subcells carry no labels of their own
+    for name, module in SUBCELLS.items():
+        if name not in cells:
+            cells[name] = module.block(layout, labels=False)
+    bias = logic.cell(layout, f"{CELL}_{BIAS}", DEVICES, BIAS_PORTS, labels=False)
+    blocks = {BIAS: logic.instance(layout, BIAS, bias, [net(port) for port in BIAS_PORTS])}
+    for name, (cell_name, nets) in INSTANCES.items():
+        blocks[name] = logic.instance(layout, name, cells[cell_name], [net(item) for item in nets])
+    return blocks
+
+
 def build():
     """The phase generator in a fresh layout; returns (layout, top cell, routing)."""
     layout = pdk.new_layout()
-    # the level above ties ports of some instances together, so the subcells carry no labels of their own
-    cells = {name: module.block(layout, labels=False) for name, module in SUBCELLS.items()}
-    bias = logic.cell(layout, f"{CELL}_{BIAS}", DEVICES, BIAS_PORTS, labels=False)
-    blocks = {BIAS: logic.instance(layout, BIAS, bias, BIAS_PORTS)}
-    for name, (cell_name, nets) in INSTANCES.items():
-        blocks[name] = logic.instance(layout, name, cells[cell_name], nets)
+    blocks = draw_blocks(layout)
     placed = [name for row in FLOORPLAN for name in row]
     if sorted(placed) != sorted(blocks):
         raise LayoutError(f"the floorplan places {sorted(placed)}, the blocks are {sorted(blocks)}")

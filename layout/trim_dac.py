@@ -125,17 +125,30 @@ class LayoutError(Exception):
     pass
 
 
-def draw_blocks(layout):
-    """Every block of the floorplan, by name."""
-    blocks = {name: devices.group_block(layout, name, spec) for name, spec in GROUPS.items()}
+def _renamed(spec, net):
+    """A group table with its device nets renamed by net."""
+    devices_renamed = {device: (letter, count, tuple(net(item) for item in triple))
+                       for device, (letter, count, triple) in spec["devices"].items()}
+    return {**spec, "devices": devices_renamed}
+
+
+def draw_blocks(layout, net=str, cells=None):
+    """Every block of the floorplan, by name, its nets renamed by net for a level above that places them.
+
+    cells holds subcells already drawn in layout, by name, and takes those drawn here.
+    """
+    blocks = {name: devices.group_block(layout, name, _renamed(spec, net)) for name, spec in GROUPS.items()}
     singles = logic.cell(layout, f"{CELL}_{SINGLES}", SINGLE_DEVICES, SINGLE_PORTS, labels=False)
-    blocks[SINGLES] = logic.instance(layout, SINGLES, singles, SINGLE_PORTS)
+    blocks[SINGLES] = logic.instance(layout, SINGLES, singles, [net(item) for item in SINGLE_PORTS])
     steering = logic.cell(layout, f"{CELL}_{STEERING}", STEERING_DEVICES, STEERING_PORTS, labels=False)
-    blocks[STEERING] = logic.instance(layout, STEERING, steering, STEERING_NETS)
+    blocks[STEERING] = logic.instance(layout, STEERING, steering, [net(item) for item in STEERING_NETS])
     # unlabelled, as in fvc_phases, so that only the top cell names nets
-    cells = {name: module.block(layout, labels=False) for name, module in SUBCELLS.items()}
+    cells = {} if cells is None else cells
+    for name, module in SUBCELLS.items():
+        if name not in cells:
+            cells[name] = module.block(layout, labels=False)
     for name, (cell_name, nets) in INSTANCES.items():
-        blocks[name] = logic.instance(layout, name, cells[cell_name], nets)
+        blocks[name] = logic.instance(layout, name, cells[cell_name], [net(item) for item in nets])
     return blocks
 
 
