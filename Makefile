@@ -3,9 +3,9 @@ PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 HV_CELLS := hv_inverter hv_nand2 hv_transmission_gate hv_flip_flop \
             hv_delay_gap hv_delay_transfer hv_delay_reset hv_delay_watchdog
 TRIM_CELLS := hv_inverter hv_nand2
-CELLS   := cfc_ota fvc_caps cint $(HV_CELLS) fvc_phases trim_dac
+CELLS   := cfc_ota fvc_caps cint $(HV_CELLS) fvc_phases trim_dac fvc
 # cells with matched transistor groups, which the guard-ring check judges
-GUARDED := cfc_ota fvc_phases trim_dac
+GUARDED := cfc_ota fvc_phases trim_dac fvc
 TOOLS   := signoff xschem ngspice magic netgen patch
 # xschem wants a .xschem folder under HOME; give it one of its own.
 XHOME   := $(abspath build/xschem_home)
@@ -37,9 +37,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-# the netlists of fvc_phases and trim_dac carry their cells' subcircuits
+# the netlists of fvc_phases, trim_dac and fvc carry their cells' subcircuits
+FVC_PARTS := fvc_phases trim_dac fvc_caps $(HV_CELLS)
 build/netlist/fvc_phases.spice: $(HV_CELLS:%=xschem/%.sch) $(HV_CELLS:%=xschem/%.sym)
 build/netlist/trim_dac.spice: $(TRIM_CELLS:%=xschem/%.sch) $(TRIM_CELLS:%=xschem/%.sym)
+build/netlist/fvc.spice: $(FVC_PARTS:%=xschem/%.sch) $(FVC_PARTS:%=xschem/%.sym)
 
 # LAYOUTS
 gds: $(LAYOUTS)
@@ -48,9 +50,10 @@ build/gds/%.gds: layout/%.py $(wildcard tayprim/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
-# fvc_phases and trim_dac draw their subcells with the cells' own scripts
+# fvc_phases, trim_dac and fvc draw their parts with the parts' own scripts
 build/gds/fvc_phases.gds: $(HV_CELLS:%=layout/%.py)
 build/gds/trim_dac.gds: $(TRIM_CELLS:%=layout/%.py)
+build/gds/fvc.gds: $(FVC_PARTS:%=layout/%.py)
 
 # CHECKS
 test:
