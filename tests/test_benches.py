@@ -248,3 +248,62 @@ def test_steering_kicks_take_the_worse_crossing_and_either_sense(tmp_path, stand
 def test_steering_bench_gives_no_figure_without_the_cells(tmp_path):
     figures = run_bench("trim_steering.sp", "wrong_name.sp", TYPICAL, tmp_path)
     assert not figures
+
+
+# WATCHDOG BENCH
+
+@pytest.mark.parametrize("stand_in, high, low", [("watchdog_limits_a.sp", 2.01, 1.50),
+                                                 ("watchdog_limits_b.sp", 1.50, 2.01)])
+def test_watchdog_force_takes_the_later_stop_in_either_order(tmp_path, stand_in, high, low):
+    figures = run_bench("fvc_watchdog.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["force_high_us"] == pytest.approx(high, abs=0.005)
+    assert figures["force_low_us"] == pytest.approx(low, abs=0.005)
+    assert figures["force_us"] == pytest.approx(2.01, abs=0.005)
+
+
+@pytest.mark.parametrize(
+    "stand_in, drops, currents",
+    [
+        # mid-transfer worse for VPK, mid-reset worse for current
+        ("watchdog_limits_a.sp", (50.5, 20.0), (0.05, 0.101)),
+        # the reverse
+        ("watchdog_limits_b.sp", (20.0, 50.5), (0.101, 0.05)),
+    ],
+)
+def test_watchdog_en_figures_take_the_worse_fall_in_either_order(tmp_path, stand_in, drops, currents):
+    figures = run_bench("fvc_watchdog.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["vpk_drop_xfer_mv"] == pytest.approx(drops[0], abs=0.01)
+    assert figures["vpk_drop_rst_mv"] == pytest.approx(drops[1], abs=0.01)
+    assert figures["vpk_drop_mv"] == pytest.approx(50.5, abs=0.01)
+    assert figures["idd_off_xfer_ua"] == pytest.approx(currents[0], abs=1e-4)
+    assert figures["idd_off_rst_ua"] == pytest.approx(currents[1], abs=1e-4)
+    assert figures["idd_off_ua"] == pytest.approx(0.101, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "stand_in, forced",
+    [
+        ("watchdog_flag.sp", 1),
+        # WATCHDOG held low throughout
+        ("watchdog_limits_a.sp", 0),
+    ],
+)
+def test_watchdog_flag_at_2_mhz(tmp_path, stand_in, forced):
+    figures = run_bench("fvc_watchdog.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["forced_2mhz"] == forced
+
+
+def test_watchdog_bench_gives_no_figure_without_the_cell(tmp_path):
+    figures = run_bench("fvc_watchdog.sp", "wrong_name.sp", TYPICAL, tmp_path)
+    assert not {"force_us", "vpk_drop_mv", "idd_off_ua", "forced_2mhz"} & figures.keys()
+
+
+@pytest.mark.parametrize("stand_in", ["watchdog_never_forced.sp", "watchdog_forced_high_only.sp"])
+def test_watchdog_bench_gives_no_force_time_when_vpk_is_not_forced(tmp_path, stand_in):
+    figures = run_bench("fvc_watchdog.sp", stand_in, TYPICAL, tmp_path)
+    assert "force_us" not in figures
+
+
+def test_watchdog_bench_gives_no_en_figures_without_a_transfer(tmp_path):
+    figures = run_bench("fvc_watchdog.sp", "watchdog_no_transfer.sp", TYPICAL, tmp_path)
+    assert not {"vpk_drop_mv", "idd_off_ua"} & figures.keys()
