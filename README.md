@@ -15,7 +15,8 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 | hv_delay_gap, hv_delay_transfer, hv_delay_reset, hv_delay_watchdog | one current-starved delay cell in four sizes | drawn; drc and lvs clean |
 | fvc_phases | the converter's divider, phase generator and watchdog timers | drawn; our eight timing rows met on the extracted cell |
 | trim_dac | the ramp current IRP: 6 uA plus a 6-bit binary trim in 62.5 nA steps, the steering pair as its cascode with a low-crossing driver, the block's IBIAS diode and the bias copies for fvc_phases and cfc_ota | drawn; our trim, steering and copy rows met on the extracted cell |
-| fvc, cfc_loop | the rest of the block | on signoff/pending |
+| fvc | the converter: fvc_phases, trim_dac and fvc_caps with the transfer gate, the reset of C1 and the precharge of C2 | drawn; the watchdog row and our EN and 2 MHz rows met on the extracted cell |
+| cfc_loop | the whole block | on signoff/pending |
 
 ## Set-up
 
@@ -37,7 +38,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tayprim/ | the library |
 | layout/ | one generator script per cell |
 | xschem/ | schematics, symbols, xschemrc |
-| benches/ | ngspice decks that signoff runs, benches/ota_design, benches/phases_design and benches/trim_design (design decks) and benches/caps_design (the capacitor mismatch study) |
+| benches/ | ngspice decks that signoff runs, benches/ota_design, benches/phases_design, benches/trim_design and benches/fvc_design (design decks) and benches/caps_design (the capacitor mismatch study) |
 | signoff/ | cfc_loop.toml, the locked limits, pending |
 | doc/ | design notes and run records |
 | tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
@@ -53,5 +54,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | doc/fvc_caps.md | the C1 and C2 array and CINT, their benches, cross-checks and the coupling case |
 | doc/fvc_phases.md | the HV logic cells, the phase generator, the block's bias plan, the timing bench and the supply current |
 | doc/trim_dac.md | the IRP source and its trim, the steering pair, the bias copies, their benches, cross-checks and the start after EN |
+| doc/fvc.md | the converter cell: ports, switches, EN, layout, the C1 and C2 nets and the watchdog bench |
 | doc/design_review.rst | the plan's review findings and what covers each one here |
 | doc/runs.md | CI, sign-off and bench times |

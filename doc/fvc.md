@@ -1,0 +1,79 @@
+# fvc, the frequency-to-voltage converter
+
+fvc joins the phase generator fvc_phases, the ramp source trim_dac, the capacitor array fvc_caps and the converter's own switches. While VD50 is high, the steering pair sends IRP into C1 for one VCMP period. XFER then shares C1 with C2 through the transfer gate, and RST empties C1 through the reset switch. C2's top plate is VPK, the OTA's input in the block. WATCHDOG, high once VD50 has not moved for about 1 us and while EN is low, closes the precharge switch and pulls VPK to VDD.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V |
+| VCMP | input | the comparator's output, 6 to 12 MHz |
+| EN | input | high runs the converter. Low holds it idle with C1 at VSS and VPK at VDD |
+| TRIM0 to TRIM5 | input | the trim code, TRIM0 the least bit |
+| IBIAS | input | the converter's share of the reference, 1 uA sunk out of the pin. trim_dac's PMOS diode inside receives it |
+| VPK | output | C2's top plate, the held peak |
+| IBIAS_OTA | output | 1 uA sunk from cfc_ota's IBIAS pin, copied from IBIAS |
+
+C1, RAMP, XFER, RST and WATCHDOG are labelled in the top cell as probes. The plan's port list has no IBIAS_OTA. trim_dac holds the copy that biases cfc_ota (doc/trim_dac.md), so it leaves the converter through a port of its own.
+
+## Switches
+
+| Switch | Devices | Drive | Why this size | On-resistance, least to greatest over the corners |
+|---|---|---|---|---|
+| transfer gate, C1 to C2 | NMOS 0.3 um x 0.45 um and PMOS 0.6 um x 0.4 um, hv_transmission_gate's pair | XFER and XFER_B | the least HV sizes, for the least charge injection into C2 | 4.23 to 9.42 kohm at VPK = 0.842 V, 5.58 to 12.70 kohm at 1.333 V |
+| reset of C1 | NMOS 1.0 um x 0.45 um | RST | under the plan's 4 kohm at ss_hot, so that C1 settles within 1 mV of VSS in 20 ns | 1.09 to 2.18 kohm |
+| precharge of C2 | PMOS 0.6 um x 0.4 um | WATCHDOG through an inverter of hv_inverter's sizes | the least PMOS, since C2 and its wiring are about 0.31 pF and a forced precharge may take 100 ns | 4.63 to 11.17 kohm |
+
+The resistances are the switch decks of benches/fvc_design, 10 mV across each switch, the reset and precharge with their gates at the rails and the transfer gate with C1 at 0.667, 0.842 and 1.333 V (switches_*.log). The greatest figure of each is at ss_hot. With the reset's 2.18 kohm and C1's 1.02 pF, C1 settles from 0.842 V to 1 mV in 6.7 time constants, 15 ns, and the RST pulse is at least 20 ns (phases_rst_width).
+
+## EN
+
+EN low turns the converter off through the parts that already gate it, and fvc adds no gate of its own.
+
+- fvc_phases clears the divider, holds XFER low and XFER_B high, raises RST once XFER_B is high and raises WATCHDOG at once (doc/fvc_phases.md). Its delay cells are held expired with X at VDD. The plan says discharged. What matters is that none is left part way through a pulse.
+- trim_dac turns IRP, its cascode bias and its copies off, so fvc_phases's bias line rises towards VDD and every delay cell's source stops.
+- RST closes the reset switch and WATCHDOG the precharge switch, while XFER holds the transfer gate open, so no path runs from VDD to VSS through the three switches (design review C4).
+
+The clock inputs of fvc_phases are not gated. With EN low and VCMP still at 12 MHz the converter draws 3.8 to 4.9 uA beyond IBIAS, which the EN runs of the watchdog bench print as idd_clocked_*_ua.
+
+## Layout
+
+layout/fvc.py draws the parts' blocks with their own scripts and places them all with one router, in six rows. The signed-off layouts of fvc_phases and trim_dac are not instances of fvc, so their own rows hold their own cells and the converter's benches hold fvc.
+
+- Nets between rows meet on trunks at the left, so the analog corner sits at the left. The array starts the bottom row. The steering pair, the NMOS switches, the pins block and the PMOS switches start the second row. The phase generator's drivers of XFER, XFER_B and RST start the fourth row and those of RAMP, RAMP_B and WATCHDOG the fifth.
+- The second row holds only short blocks. A stub rises from its terminal past the row's tallest block, and beside the 35 um trim_bits the stubs of VPK and XFER ran 30 um side by side, 6.7 fF between them.
+- VPK and C1 take the lowest tracks of their channel, with the supplies' tracks between them.
+- The pins block takes C1 and VPK up to TopMetal2 with 10 um between their pads. VPK drops straight onto C2's pin, and C1 runs round the array's free side to its pin at the other edge, so the two lines never run side by side outside the array. No TopMetal2 of the top cell crosses the array, and no fill is drawn.
+- The NMOS and PMOS switches take two cells. In one cell of both kinds the C1 and VPK joints left no room for the router's stub on the gate buses.
+
+The cell is 264.3 x 229.0 um. Every matched group sits in a ring that `make guard` reads.
+
+## C1 and C2
+
+From benches/fvc_design on the extracted fvc at tt (nets.log for the parts, c1_tt.log for the AC figure):
+
+| | C1 | C2 (VPK) |
+|---|---|---|
+| units at 92.39 fF | 923.90 | 277.17 |
+| wiring | 97.62 | 34.91 |
+| junctions and overlaps at zero bias | 3.40 | 0.91 |
+| hand sum | 1024.92 | 312.99 |
+| AC at 0.42 V, 1 MHz | 1023.48 | |
+
+- fvc_caps took the switches' junctions as 26 fF, and the whole C1 net comes out 2.3% above the 1.00 pF aim. Of its wiring, 50.1 fF is the array's own and 47.5 fF the converter's, most of it the TopMetal2 line round the array.
+- From trim_dac's IRP at codes 0 and 63 in the sign-off run at 0f2abf6, and C1 moved by the array's MIM at each cap corner (doc/fvc_caps.md), the best code at 9.5 MHz is 34.9 at tt, 54.1 at ss_hot and sf_hot and 17.6 at ff_cold and fs_cold. It stays 8.9 codes from the top end, within the issue's 8 codes, so the unit keeps its size.
+- Couplings of the switching nets: C1 to RST 2.72 fF, XFER_B 1.62 fF and XFER 1.09 fF. VPK to XFER 2.31 fF and to XFER_B 0.13 fF. C1 to VPK 0.83 fF, of which 0.13 fF is the array's.
+
+## Sign-off bench
+
+benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBIAS drawn out of its pin with a source of 1 uA times ibias_scale, and IBIAS_OTA into a stand-in of cfc_ota's IBIAS diode, four kit units of 1 um x 2 x 10 um. Every run presets C1 at 0 V, C2 at 0.842 V x 9.5 MHz / F (at most 2.5 V), the divider's latches with VD50 low and the watchdog timer that runs while VD50 is low, with .ic (design review C1).
+
+| Run | What it reads | Figures | Row |
+|---|---|---|---|
+| 12 MHz, 190 ns | the first XFER and RST pulses | xfer_rise, xfer_fall, rst_rise, rst_fall | none |
+| VCMP at 9.5 MHz stopped high after its third rising edge, then low after its fourth, each run stopped once VPK passes 1.5 V | time from the last VCMP edge | force_high_us, force_low_us, force_us the worse | watchdog, at most 2 us |
+| EN falling mid-XFER, then mid-RST, at 12 MHz | VPK 1 us after EN falls, IDD less IBIAS from 1.0 to 1.2 us after, with VCMP stopped | vpk_drop_*_mv, vpk_drop_mv the worse; idd_off_*_ua, idd_off_ua the worse | watchdog_en_vpk, at most 50 mV; watchdog_en_current, at most 0.1 uA |
+| VCMP at 2 MHz for eight periods | WATCHDOG's highest point | watchdog_peak, forced_2mhz | watchdog_slow_vcmp, 0 |
+
+- Each EN run stops VCMP low in a low half at least 0.5 us after EN falls, as a comparator does while the block is off, and reads IDD over 0.3 to 0.5 us after EN falls with VCMP still running, for idd_clocked_*_ua.
+- tests/test_benches.py runs the bench on stand-ins (tests/cases/benches/watchdog_*.sp, written by watchdog_standins.py): each worse-of-two in both orders just past its limit, the flag both ways, and a missing cell, a VPK that never passes 1.5 V and a converter without XFER, which give no figure.
