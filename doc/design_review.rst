@@ -26,7 +26,7 @@ Findings
      - With VCNTL at VSS, C2 at 0 V and a converter silent below 0.9 V, the OTA holds VCNTL at VSS for good. A VCMP pause after lock ends the same way.
      - medium
      - Precharge C2 to VDD while EN is low, and again from a 1 us watchdog.
-     - ``cfc_loop:spec:start_lock`` and ``cfc_loop:spec:watchdog``.
+     - ``cfc_loop:spec:start_lock``. The watchdog row is met on the extracted fvc at all five corners (doc/fvc.md).
    * - R3
      - One input finger 20% wider among more than 20 a side moves the merged width by under signoff's 1% LVS tolerance, so the planted fault would pass.
      - medium
@@ -71,7 +71,7 @@ Findings
      - HV logic at 12 MHz draws 14 uA, not 3, the spare time at 12 MHz is 34 ns and a 0.3 ns skew costs 0.1% after trim.
      - low
      - The plan's budget tables were corrected.
-     - ``cfc_loop:spec:supply_current`` and ``unbuilt:cell:fvc``. cfc_ota draws 4.71 uA at tt in op_tt.cir against the 6 uA that the budget gives the OTA, its cascode bias and the constant-gm generator.
+     - ``cfc_loop:spec:supply_current``. cfc_ota draws 4.71 uA at tt in op_tt.cir against the 6 uA that the budget gives the OTA, its cascode bias and the constant-gm generator.
    * - R12
      - "1 uA sunk" reads both ways. A chip designer who connects the reference with the other polarity drives the pin to a rail, and the block gets no bias.
      - medium
@@ -126,7 +126,7 @@ The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS
      - Block-level wiring moves the ratio. 1 fF more to VSS on C2 moves it by -0.34% and on C1 by +0.10%, so about 21 um of unpaired TopMetal2 on C2 takes the whole window. A VSS shield beside C2's wire adds capacitance too. The circuit itself settles to V2 = V1 whatever the ratio.
      - medium
      - c_ratio is judged on the extracted fvc_caps cell with its pins at the cell's edge, as caps_ac does. The block's wiring is budgeted through C1's whole value (A5) and through coupling to other nets (A8).
-     - doc/fvc_caps.md says what caps_ac measures. ``unbuilt:cell:fvc`` and ``unbuilt:cell:cfc_loop``.
+     - doc/fvc_caps.md says what caps_ac measures. The converter's C1 and C2 nets are in doc/fvc.md, and ``unbuilt:cell:cfc_loop``.
    * - A8
      - The mesh shields the plates only sideways. A 2 um TopMetal2 line crossing one unit couples about 1.0 fF, and a 3.3 V edge timed like RST then moves VPK by up to 0.27% at 12 MHz. Floating fill tiles could span a C1 and a C2 plate.
      - medium
@@ -136,7 +136,7 @@ The C1 and C2 array departs from the plan in three ways. A TopMetal1 mesh at VSS
      - C1's pin is at the bottom and C2's at the top, so one of them runs 70 to 90 um round the array to the transfer gate, and that run is where A7 and A8 would come from.
      - low
      - Bring C2, the hold node, out on the switches' side and let C1 take the longer path, where 5 to 10 fF costs about one code.
-     - ``unbuilt:cell:fvc``. cap_array can take the sides the other way round.
+     - fvc brings VPK straight down onto C2's pin and runs C1 round the array's free side (doc/fvc.md).
    * - A10
      - The plate-to-mesh space is 1.525 um from the MIM edge plus the PCell's 0.115 um plate inset, exactly TopMetal1's 1.64 um.
      - low
@@ -211,7 +211,7 @@ The phase generator's circuit, its rows and the block's bias distribution (doc/f
      - After VCMP stops and starts again, WATCHDOG falls only 0.7 to 0.8 ns before the first XFER, so a slow precharge driver could still hold C2 at VDD at the first transfer.
      - low
      - None in fvc_phases. The precharge driver in fvc must release before XFER, or XFER must wait for WATCHDOG low.
-     - ``unbuilt:part:precharge_switch``.
+     - fvc drives the precharge from WATCHDOG through one inverter. No run of ours has yet looked at the first transfer after VCMP returns.
 
 Checked and found sound by the helper, on the schematic netlist before the EN gating and the line's decoupling: RAMP's and RAMP_B's width errors within 0.08 ns, gaps of at least 1.15 ns, XFER 7.9 to 12.5 ns, RST 23 to 36 ns and at least 31 ns of spare at 12 MHz over 60 schematic runs at 3.0 to 3.6 V; duty 0.1 and 0.9; 16 MHz at sf_hot and 3.6 V with 10.9 ns of spare; a mismatch sigma of 0.10 ns on XFER and 7 ns on the watchdog; the watchdog silent while VCMP runs at 2 MHz and forcing 0.43 to 1.26 us after the last edge; VCMP stopping and starting; EN rising within a ns of a VCMP edge; the IBIAS_OTA port, since a current-mode share for cfc_ota needs one port more; and the bias's start-up, which has no self-biased loop.
 
@@ -256,6 +256,31 @@ trim_dac (doc/trim_dac.md) changes the plan in four places: the steering pair is
      - The transfer issue's bench.
 
 Checked and found sound by the helper: every step within 0.001 LSB of one LSB at all five corners and within 0.22 LSB over its 80 mismatch samples; IRP at codes 0 and 63 covering C1 from 0.79 to 1.18 pF, with the best codes at 52.1 and 13.7 for 1.1 and 0.9 pF; IRP within 0.003% over an output of 0 to 1.5 V at every corner and supply, and over VDD from 3.0 to 3.6 V; about 1 V across the units at every corner and supply; the ramp's charge at 6, 9.5 and 12 MHz within 0.07% after a trim at 9.5 MHz at tt, ss_hot and ff_cold; the gates' on-time within 0.11 ns of RAMP's width; VCG's ripple of 28 to 38 mV a falling edge; and at most 1.1 nA beyond the reference with EN low.
+
+The converter cell
+------------------
+
+The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (doc/fvc.md) covers them as follows. A fresh review of the drawn cell was started and had not reported when this note was written, so no finding of its own is listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - ID
+     - Case
+     - What covers it here
+   * - C1
+     - An operating point without a VD50 edge reads as an expired watchdog and precharges C2, and the divider may settle with RAMP high.
+     - benches/fvc_watchdog.sp presets C1, C2, the divider's latches and the running watchdog timer with .ic. The transfer bench and its settle check wait on ``cfc_loop:spec:vpk_accuracy``.
+   * - C2
+     - Bias lines driven from fixed voltages lose IBIAS's 5% and follow the PMOS threshold.
+     - fvc's IBIAS port feeds trim_dac's diode, and its bench draws 1 uA times ibias_scale out of the pin. No bias line of the bench is driven from a voltage.
+   * - C3
+     - The fvc benches take 8 to 13 CPU minutes, not 3.
+     - The watchdog runs stop once VPK passes 1.5 V, and doc/runs.md gives each run's CPU time at tt, 151 s for the six. The transfer bench waits on ``cfc_loop:spec:vpk_accuracy``.
+   * - C4
+     - EN low with XFER left high closes a path from VDD to VSS through three switches.
+     - fvc_phases holds XFER low with EN low, and our rows ``watchdog_en_vpk`` and ``watchdog_en_current`` hold VPK within 50 mV of VDD and IDD less IBIAS under 0.1 uA, with EN falling mid-XFER and mid-RST, at all five corners.
 
 Not covered yet
 ---------------

@@ -45,6 +45,7 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | fvc_phases, four fcmp and duty cases at five corners | 20 | 490 | 24.5 |
 | trim_dac, 64 codes, three output sweeps and EN low, five corners and 40 samples at tt | 45 | about 1150 | 25 to 26 |
 | trim_steering, fvc_phases and trim_dac at 12 MHz, five corners | 5 | about 400 | 74 to 90 |
+| fvc_watchdog, six transient runs a corner, tt only | 1 | 151 | 151 |
 
 - Most of an ota_dc run is ngspice reading the kit's models. The operating point itself takes 14 Newton iterations from the starting guesses.
 - The nine ota_ac runs at fs_cold still fall back to gmin stepping and take 7.7 to 12.9 s each. The other 36 take 1.4 to 2.2 s.
@@ -53,3 +54,16 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 - The fvc_phases row comes from the 20 run.sp files of the sign-off run at 4d6c900, run again four at a time on the 8-core machine while other simulations ran. Each run simulates 4.4 to 5.0 us of the extracted cell, 158 devices before signoff's LVS merges the parallel ones into 156, at 4.6 to 6.2 CPU s per simulated us, against the plan's 8 s for a stand-in of the whole block.
 - The trim rows come from run.sp files of the sign-off run at 0f2abf6, tt and fs_cold of each bench, run four at a time on the 8-core machine with little else running. Each trim_dac run holds 64 operating points, and each starts at gmin stepping (doc/trim_dac.md). The whole sign-off run at 0f2abf6 took 480 s and 2597 CPU s on 8 cores.
 - The plan's CI table allows 5 CPU minutes for the OTA and the capacitor benches together. The OTA benches took 5.8 before the stacks and take 10.2 now, and the capacitor benches add 2 s.
+- The fvc_watchdog row is the run.sp of `signoff sim signoff/cfc_loop.toml fvc_watchdog` on the extracted fvc of 1060465 with the deck of 1a0760c, set to tt and run alone under `/usr/bin/time` with `rusage trantime tranpoints` after each transient. The six runs of one corner simulate 9.52 us of the extracted cell, 493 devices and 1116 wiring capacitors, in 151 CPU s, 15.9 s per us against the plan's 8 s for a stand-in of the whole block.
+
+| fvc_watchdog run at tt | Simulated us | CPU s | CPU s per us |
+|---|---|---|---|
+| 12 MHz, the first transfer and reset | 0.19 | 12.7 | 67 |
+| VCMP stopped high, until VPK passes 1.5 V | 1.25 | 21.4 | 17.1 |
+| VCMP stopped low, until VPK passes 1.5 V | 1.40 | 26.5 | 19.0 |
+| EN falling mid-XFER | 1.32 | 16.6 | 12.6 |
+| EN falling mid-RST | 1.34 | 17.7 | 13.2 |
+| VCMP at 2 MHz | 4.02 | 37.9 | 9.4 |
+
+- The cost goes with the edges, not the simulated time: 67 s per us while VCMP runs at 12 MHz, and a few s per us once it has stopped and only the watchdog's timer moves.
+
