@@ -26,7 +26,7 @@ Findings
      - With VCNTL at VSS, C2 at 0 V and a converter silent below 0.9 V, the OTA holds VCNTL at VSS for good. A VCMP pause after lock ends the same way.
      - medium
      - Precharge C2 to VDD while EN is low, and again from a 1 us watchdog.
-     - ``cfc_loop:spec:start_lock``. The watchdog row is met on the extracted fvc at all five corners (doc/fvc.md).
+     - ``cfc_loop:spec:start_lock``. The watchdog row is met on the extracted fvc at all five corners, 0.906 to 1.145 us, in the sign-off run at 6854a18 (doc/fvc.md).
    * - R3
      - One input finger 20% wider among more than 20 a side moves the merged width by under signoff's 1% LVS tolerance, so the planted fault would pass.
      - medium
@@ -280,7 +280,7 @@ The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (d
      - The watchdog runs stop once VPK passes 1.5 V, and doc/runs.md gives each run's CPU time at tt, 151 s for the six. The transfer bench waits on ``cfc_loop:spec:vpk_accuracy``.
    * - C4
      - EN low with XFER left high closes a path from VDD to VSS through three switches.
-     - fvc_phases holds XFER low with EN low, and our rows ``watchdog_en_vpk`` and ``watchdog_en_current`` hold VPK within 50 mV of VDD and IDD less IBIAS under 0.1 uA, with EN falling mid-XFER and mid-RST, at all five corners.
+     - fvc_phases holds XFER low with EN low, and our rows ``watchdog_en_vpk`` and ``watchdog_en_current`` hold VPK within 50 mV of VDD and IDD less IBIAS under 0.1 uA, with EN falling mid-XFER and mid-RST, met at all five corners in the sign-off run at 6854a18.
 
 Not covered yet
 ---------------

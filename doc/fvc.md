@@ -24,7 +24,7 @@ C1, RAMP, XFER, RST and WATCHDOG are labelled in the top cell as probes. The pla
 | reset of C1 | NMOS 1.0 um x 0.45 um | RST | under the plan's 4 kohm at ss_hot, so that C1 settles within 1 mV of VSS in 20 ns | 1.09 to 2.18 kohm |
 | precharge of C2 | PMOS 0.6 um x 0.4 um | WATCHDOG through an inverter of hv_inverter's sizes | the least PMOS, since C2 and its wiring are about 0.31 pF and a forced precharge may take 100 ns | 4.63 to 11.17 kohm |
 
-The resistances are the switch decks of benches/fvc_design, 10 mV across each switch, the reset and precharge with their gates at the rails and the transfer gate with C1 at 0.667, 0.842 and 1.333 V (switches_*.log). The greatest figure of each is at ss_hot. With the reset's 2.18 kohm and C1's 1.02 pF, C1 settles from 0.842 V to 1 mV in 6.7 time constants, 15 ns, and the RST pulse is at least 20 ns (phases_rst_width).
+The resistances are the switch decks of benches/fvc_design at 1a0760c, 10 mV across each switch, the reset and precharge with their gates at the rails and the transfer gate with C1 at 0.667, 0.842 and 1.333 V (switches_*.log). The greatest figure of each is at ss_hot. With the reset's 2.18 kohm and C1's 1.02 pF, C1 settles from 0.842 V to 1 mV in 6.7 time constants, 15 ns, and the RST pulse is at least 20 ns (phases_rst_width).
 
 ## EN
 
@@ -46,11 +46,11 @@ layout/fvc.py draws the parts' blocks with their own scripts and places them all
 - The pins block takes C1 and VPK up to TopMetal2 with 10 um between their pads. VPK drops straight onto C2's pin, and C1 runs round the array's free side to its pin at the other edge, so the two lines never run side by side outside the array. No TopMetal2 of the top cell crosses the array, and no fill is drawn.
 - The NMOS and PMOS switches take two cells. In one cell of both kinds the C1 and VPK joints left no room for the router's stub on the gate buses.
 
-The cell is 264.3 x 229.0 um. Every matched group sits in a ring that `make guard` reads.
+The cell is 264.3 x 229.0 um, as `make gds` writes it at 1060465. Every matched group sits in a ring that `make guard` reads.
 
 ## C1 and C2
 
-From benches/fvc_design on the extracted fvc at tt (nets.log for the parts, c1_tt.log for the AC figure):
+From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layout, at tt (nets.log for the parts, c1_tt.log for the AC figure):
 
 | | C1 | C2 (VPK) |
 |---|---|---|
@@ -77,3 +77,21 @@ benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBI
 
 - Each EN run stops VCMP low in a low half at least 0.5 us after EN falls, as a comparator does while the block is off, and reads IDD over 0.3 to 0.5 us after EN falls with VCMP still running, for idd_clocked_*_ua.
 - tests/test_benches.py runs the bench on stand-ins (tests/cases/benches/watchdog_*.sp, written by watchdog_standins.py): each worse-of-two in both orders just past its limit, the flag both ways, and a missing cell, a VPK that never passes 1.5 V and a converter without XFER, which give no figure.
+
+### Results
+
+The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner.
+
+| Corner | force_us | force_high_us | force_low_us | vpk_drop_mv | idd_off_ua | forced_2mhz |
+|---|---|---|---|---|---|---|
+| tt | 1.023 | 1.023 | 1.010 | 0.000 | 0.058 | 0 |
+| ss_hot | 1.058 | 1.058 | 1.044 | 0.000 | 0.067 | 0 |
+| ff_cold | 0.997 | 0.997 | 0.981 | 0.000 | 0.052 | 0 |
+| sf_hot | 1.145 | 1.145 | 1.132 | 0.001 | 0.068 | 0 |
+| fs_cold | 0.906 | 0.906 | 0.892 | 0.000 | 0.053 | 0 |
+
+- force_high_us and force_low_us are those of `signoff sim signoff/cfc_loop.toml fvc_watchdog` on the same layout (tt and ss_hot at 1a0760c's deck before its EN stop was moved into a low half, the other three after), and force_us of each equals the sign-off run's.
+- idd_off_ua is the 1/t tail of the bias lines charging towards VDD through their diodes, not a static path. It reads the same to 0.1 nA in both EN cases at every corner.
+- With EN low and VCMP still at 12 MHz, idd_clocked reads 3.8 to 4.9 uA in the same runs.
+- The CPU time of each run at tt is in doc/runs.md.
+

@@ -65,5 +65,5 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | EN falling mid-RST | 1.34 | 17.7 | 13.2 |
 | VCMP at 2 MHz | 4.02 | 37.9 | 9.4 |
 
-- The cost goes with the edges, not the simulated time: 67 s per us while VCMP runs at 12 MHz, and a few s per us once it has stopped and only the watchdog's timer moves.
+- The cost goes with the edges more than with the simulated time: the 12 MHz run takes 67 s per us, and the 2 MHz run, with an edge every 250 ns, 9.4 s per us.
 
