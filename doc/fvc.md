@@ -91,7 +91,7 @@ The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on th
 | fs_cold | 0.906 | 0.906 | 0.892 | 0.000 | 0.053 | 0 |
 
 - force_high_us and force_low_us are those of `signoff sim signoff/cfc_loop.toml fvc_watchdog` on the same layout (tt and ss_hot at 1a0760c's deck before its EN stop was moved into a low half, the other three after), and force_us of each equals the sign-off run's.
-- idd_off_ua is the 1/t tail of the bias lines charging towards VDD through their diodes, not a static path. It reads the same to 0.1 nA in both EN cases at every corner.
+- idd_off_ua is the 1/t tail of the bias lines charging towards VDD through their diodes, not a static path. It reads the same within 0.2 nA in both EN cases at every corner.
 - With EN low and VCMP still at 12 MHz, idd_clocked reads 3.8 to 4.9 uA in the same runs.
 - The CPU time of each run at tt is in doc/runs.md.
 
