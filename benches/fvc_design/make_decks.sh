@@ -24,11 +24,24 @@ separator=_
 if grep -qi '^\.subckt fvc_phases ' "$netlist"; then separator=.; fi
 sed -e "s|NETLIST|$PWD/fvc_c1.spice|" -e "s/SEP/$separator/g" "$here/c1_template.cir" > c1_tt.cir
 
+# STALL AND EN RISING
+# C1's slope after VCMP returns from a stall with VD50 high, and IBIAS_OTA after EN rises, at tt and
+# ss_hot (design review V3 and V4).
+corner_deck() {
+  sed -e "s/MOSCORNER/$3/" -e "s/CAPCORNER/$4/" -e "s/TEMPVAL/$5/" -e "s/SCALEVAL/$6/" \
+    -e "s|NETLIST|$netlist|" -e "s/SEP/$separator/g" "$here/$1_template.cir" > "$1_$2.cir"
+}
+for deck in stall enrise; do
+  corner_deck $deck tt mos_tt cap_typ 27 1.0
+  corner_deck $deck ss_hot mos_ss cap_wcs 125 0.95
+done
+
 # RUNS
 # At most six simulators at once, each on one thread.
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 status=0
-printf '%s\n' switches_tt switches_ss_hot switches_ff_cold switches_sf_hot switches_fs_cold c1_tt |
+printf '%s\n' switches_tt switches_ss_hot switches_ff_cold switches_sf_hot switches_fs_cold c1_tt \
+  stall_tt stall_ss_hot enrise_tt enrise_ss_hot |
   xargs -P 6 -I {} sh -c 'ngspice -b "$1.cir" > "$1.log" 2>&1 || { echo "$1: ngspice exit $?" >&2; exit 1; }' sh {} ||
   status=1
 if grep -l -E '(^|[^_a-z])(error|Error|ERROR)([^_a-z]|$)' ./*.log; then exit 1; fi
