@@ -51,7 +51,7 @@ Findings
      - An effective C1 of 1.026 pF at tt plus 30 to 45 fF of wiring leaves the best trim code 2 to 4 steps from the end at ss_hot.
      - low
      - Size the unit so that the whole C1 net is 1.00 pF at tt.
-     - The unit is 7.795 um a side, and the extracted C1 net reads 974.03 fF at tt, which with 26 fF of switch junctions taken until the converter is drawn makes 1.00 pF. The trim codes themselves wait on ``cfc_loop:spec:trim_margin``.
+     - The unit is 7.795 um a side. The extracted fvc_caps gives C1 974.03 fF at tt, and in the drawn converter the whole C1 net reads 1023.48 fF by AC, 2.3% above the aim (doc/fvc.md). A DC estimate put the best codes 8.9 steps from the top at ss_hot, but a transient in the plan's review of the whole block put tt at code 49 and left ss_hot and sf_hot short at code 63 (B1 below). ``cfc_loop:spec:trim_margin`` stands for it.
    * - R8
      - 0.7 uA in 80 um2 of input pair gives at most 18 uS, not the 20 uS that the plan first asked for.
      - low
@@ -260,7 +260,7 @@ Checked and found sound by the helper: every step within 0.001 LSB of one LSB at
 The converter cell
 ------------------
 
-The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (doc/fvc.md) covers them as follows. A fresh review of the drawn cell was started and had not reported when this note was written, so no finding of its own is listed here.
+The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (doc/fvc.md) covers them as follows. The drawn cell then had two reviews of its own, V1 to V6 and B1 to B6 below.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +277,82 @@ The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (d
      - fvc's IBIAS port feeds trim_dac's diode, and its bench draws 1 uA times ibias_scale out of the pin. No bias line of the bench is driven from a voltage.
    * - C3
      - The fvc benches take 8 to 13 CPU minutes, not 3.
-     - The watchdog runs stop once VPK passes 1.5 V, and doc/runs.md gives each run's CPU time at tt, 151 s for the six. The transfer bench waits on ``cfc_loop:spec:vpk_accuracy``.
+     - The watchdog runs stop once VPK passes 1.5 V, and doc/runs.md gives each run's CPU time at tt and ff_cold, 151 and 300 s for the six, against the plan's 6 CPU minutes for the bench's five corners. The transfer bench waits on ``cfc_loop:spec:vpk_accuracy``.
    * - C4
      - EN low with XFER left high closes a path from VDD to VSS through three switches.
      - fvc_phases holds XFER low with EN low, and our rows ``watchdog_en_vpk`` and ``watchdog_en_current`` hold VPK within 50 mV of VDD and IDD less IBIAS under 0.1 uA, with EN falling mid-XFER and mid-RST, met at all five corners in the sign-off run at 6854a18.
+
+The drawn converter
+^^^^^^^^^^^^^^^^^^^
+
+fvc departs from the plan in a few places: it adds no EN gate of its own, its delay cells are held expired rather than discharged while EN is low, WATCHDOG drives the precharge through one inverter, and it has the port IBIAS_OTA. A helper with no part in the cell was given the specification, the plan, doc/fvc.md, the cell's extracted netlist of ac689d5's layout and its schematic netlist, and worked cases to break the switches, EN, the watchdog and the bias. It made 50 ngspice runs on the kit's HV models at code 32, at the five corners and at 3.0 and 3.6 V for the watchdog, mostly on the extracted netlist. One run at ff_cold found no operating point and gives no figure, and a rerun with a nodeset stands in its place. It ran no mismatch and nothing at the loop level. Its cases follow, in our words, with what we did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - What covers it here
+   * - V1
+     - XFER's fall pulls VPK down by 23.2 mV at tt and 12 MHz, 19.2 to 25.4 mV over the corners, against 1.5 mV on the schematic. With the couplings of VPK and C1 to XFER, XFER_B and RST taken out of the extracted netlist the drop is 2.1 mV, so most of it is the 2.31 fF from VPK to XFER. With V2 it adds about 33 mV to VPK's fixed part, which is 1.45% of VPK at 6 MHz after a trim at 9.5 MHz.
+     - high
+     - VPK kept away from XFER's stub beside trim_bits, with a VSS line between them, to under 0.2 fF.
+     - ``cfc_loop:spec:vpk_accuracy``. The coupling itself is in doc/fvc.md from benches/fvc_design's nets.log.
+   * - V2
+     - C1 starts each ramp 9.3 to 10.9 mV below VSS at 3.3 V, and 11.8 mV at ff_cold and 3.6 V. About 7.6 mV of it comes through the 2.72 fF from RST to C1, and the reset switch's own charge is not cancelled. Without the couplings it is -2.4 mV, on the schematic -3.65 mV.
+     - medium
+     - Shield C1 from RST, and cancel the switch's charge with a half-size dummy on the opposite phase.
+     - ``cfc_loop:spec:vpk_accuracy``.
+   * - V3
+     - VCMP stalls high with VD50 high. C1 and SUM rise to VDD, the units' drains pull IBIAS down by about 50 mV, and when VCMP returns the first ramps carry too much charge. The helper read +54% on the first ramp at tt and +43 to +64% over the corners, still +4.4% 2.3 us later. With VD50 low the stall is clean.
+     - medium
+     - Keep SUM from following C1 up, and cut IBIAS's wiring beside SUM, COPY and BIAS_TOP (447, 361 and 374 fF).
+     - The stall decks of benches/fvc_design read C1's slope on ramp 4 after the return 27.2% above the ramp before the stall at tt and 22.1% at ss_hot (doc/fvc.md). It stands as ``miss:case:stall_ramp_slope``.
+   * - V4
+     - EN rises after a long EN low. The IBIAS pin dips by 198 mV at tt and IBIAS_OTA sinks 10.4 uA 50 ns later, 2.3 uA at 1 us and 1.17 uA at 3 us. With VCMP running at 9.5 MHz the first two ramps merge without a reset, C1 reaches 3.26 V and the first XFER is 48.8 ns wide. Without IBIAS's wiring couplings the dip is 47 mV. No binding row fails, since VCMP is silent for about 9 us in the start bench.
+     - medium
+     - As V3, and keep SUM and COPY from floating to VDD while EN is low.
+     - The EN-rising decks of benches/fvc_design read IBIAS_OTA 130% high 1 us after EN at tt and 132% at ss_hot (doc/fvc.md). It stands as ``miss:case:en_rise_ota_bias``, beside ``miss:case:trim_en_settle``.
+   * - V5
+     - A 1 ns dip of VCMP during XFER raises VD50 early. XFER ends early, overlaps the ramp for 2.8 ns and no RST follows, so the next ramp starts from C1 near VPK and VPK jumps by 529 mV. A glitch mid-ramp moves VPK by -208 mV and one mid-RST by -162 mV, and both recover at the loop's normal rate.
+     - medium
+     - None for now. The specification's VCMP has 1 ns edges and a duty of 20 to 80%, which excludes the dip. A later fix would let no ramp start before a reset has run.
+     - No case of ours. The helper's runs were at tt only.
+   * - V6
+     - IBIAS_OTA moves by 11.8 mV peak to peak at tt and 12 MHz, with current spikes of about 1 uA, through 51 fF to VCG and 50 fF to BIAS_N. Its mean is 1.028 to 1.031 times IBIAS at every corner.
+     - low
+     - Shield IBIAS_OTA from VCG and BIAS_N when the block is drawn.
+     - ``cfc_loop:spec:supply_current`` and the loop rows, once cfc_ota runs from the copy in the block.
+
+Checked and found sound by the helper: at tt and 12 MHz, with EN falling mid-ramp, in a gap, before XFER and on a VD50 edge, XFER stayed under 0.15 V and VPK reached 3.300 V with C1 at 0 mV one microsecond later; XFER and RST were never both above 0.6 V, nor the precharge and XFER, in any run; the precharge released 2.0 to 2.9 ns before the first XFER after a watchdog, at five corners and 3.0, 3.3 and 3.6 V, a thin margin; the force time ranged from 0.816 us (fs_cold, 3.0 V) to 1.248 us (sf_hot, 3.6 V); XFER's 24.5 fF into WATCHDOG lifted it to at most 0.15 V; C1 was within 0.33 mV of VSS as RST fell, also after a watchdog from 3.6 V; C1's peak moved by at most 0.2 mV between duties of 20% and 80% at 6 and 12 MHz; a 1.4 V runt of 3 ns and a full pulse of 0.4 ns were ignored and the divider never went metastable.
+
+The plan's review of the whole block
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The plan's design review, in its section on the whole block and the loop benches, ran the same extracted fvc of ac689d5 with a VCO model and found B1 to B6. We have not repeated its runs. What stands for each here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Case
+     - What covers it here
+   * - B1
+     - VPK follows a/F - b with b near 81 mV. Trimmed at 9.5 MHz it reads +3.5% at 6 MHz and -2.5% at 12 MHz. The transient's best code is 49 at tt, and code 63 leaves ss_hot and sf_hot short.
+     - ``cfc_loop:spec:vpk_accuracy``, ``cfc_loop:spec:trim_reach`` and ``cfc_loop:spec:trim_margin``. V1 and V2 above are two of b's parts.
+   * - B2
+     - The merged fvc and the block cost 19 to 100 CPU s per simulated microsecond, so the plan's loop benches would take about 150 CPU minutes.
+     - doc/runs.md gives fvc_watchdog's CPU at tt and ff_cold beside its budget line. The loop benches are not built.
+   * - B3, B4, B5
+     - loop_step's stop rule and final value, and loop_track's short form, as first planned, would misread the loop.
+     - ``cfc_loop:spec:loop_overshoot``, ``unbuilt:stretch:loop_ugf`` and ``unbuilt:stretch:tracking``.
+   * - B6
+     - The whole block does not fit in fvc's 264 x 229 um.
+     - ``unbuilt:cell:cfc_loop``.
 
 Not covered yet
 ---------------

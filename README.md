@@ -54,6 +54,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | doc/fvc_caps.md | the C1 and C2 array and CINT, their benches, cross-checks and the coupling case |
 | doc/fvc_phases.md | the HV logic cells, the phase generator, the block's bias plan, the timing bench and the supply current |
 | doc/trim_dac.md | the IRP source and its trim, the steering pair, the bias copies, their benches, cross-checks and the start after EN |
-| doc/fvc.md | the converter cell: ports, switches, EN, layout, the C1 and C2 nets and the watchdog bench |
+| doc/fvc.md | the converter cell: ports, switches, EN, layout, the C1 and C2 nets, the stall and EN-rising cases and the watchdog bench |
 | doc/design_review.rst | the plan's review findings and what covers each one here |
 | doc/runs.md | CI, sign-off and bench times |

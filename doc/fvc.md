@@ -50,7 +50,7 @@ The cell is 264.3 x 229.0 um, as `make gds` writes it at 1060465. Every matched 
 
 ## C1 and C2
 
-From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layout, at tt (nets.log for the parts, c1_tt.log for the AC figure):
+From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layout, at tt (nets.log for the parts, c1_tt.log for the AC figure). The same decks at 1695775 on the extraction of ac689d5's layout gave the same figures, and the same switch resistances.
 
 | | C1 | C2 (VPK) |
 |---|---|---|
@@ -61,8 +61,26 @@ From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layou
 | AC at 0.42 V, 1 MHz | 1023.48 | |
 
 - fvc_caps took the switches' junctions as 26 fF, and the whole C1 net comes out 2.3% above the 1.00 pF aim. Of its wiring, 50.1 fF is the array's own and 47.5 fF the converter's, most of it the TopMetal2 line round the array.
-- From trim_dac's IRP at codes 0 and 63 in the sign-off run at 0f2abf6, and C1 moved by the array's MIM at each cap corner (doc/fvc_caps.md), the best code at 9.5 MHz is 34.9 at tt, 54.1 at ss_hot and sf_hot and 17.6 at ff_cold and fs_cold. It stays 8.9 codes from the top end, within the issue's 8 codes, so the unit keeps its size.
+- From trim_dac's IRP at codes 0 and 63 in the sign-off run at 0f2abf6, and C1 moved by the array's MIM at each cap corner (doc/fvc_caps.md), a DC estimate puts the best code at 9.5 MHz at 34.9 at tt, 54.1 at ss_hot and sf_hot and 17.6 at ff_cold and fs_cold, 8.9 codes from the top end. On that estimate the unit kept its size.
+- The estimate does not hold in a transient. The plan's review of the whole block ran the extracted fvc of ac689d5 at 9.5 MHz and read the best code at tt as 49, and VPK at code 63 as 0.809 V at ss_hot and 0.813 V at sf_hot, under 0.842 V. VPK loses a fixed part near 81 mV that the DC estimate leaves out (doc/design_review.rst, B1). Until a transient of our own gives the codes, `cfc_loop:spec:trim_reach` and `cfc_loop:spec:trim_margin` stay on signoff/pending, and the unit's size with them.
 - Couplings of the switching nets: C1 to RST 2.72 fF, XFER_B 1.62 fF and XFER 1.09 fF. VPK to XFER 2.31 fF and to XFER_B 0.13 fF. C1 to VPK 0.83 fF, of which 0.13 fF is the array's.
+
+## After a stall and after EN rises
+
+Two disturbances leave IRP's mirror gate, IBIAS, far from its DC point for microseconds. Both come from the design review of the drawn cell (doc/design_review.rst, V3 and V4). The decks stall_*.cir and enrise_*.cir of benches/fvc_design at 1695775 measure them on `signoff sim`'s extraction of ac689d5's layout, code 32.
+
+- Stall. VCMP stops high with VD50 high for 1.6 us, so C1 and SUM rise to VDD and the units' drains pull IBIAS down. When VCMP returns, C1's slope over the middle half of each ramp reads high against the ramp before the stall.
+- EN rising. EN rises at 0.3 us with VCMP silent, and IBIAS_OTA, the copy that biases cfc_ota, is read against its value 8 us after EN.
+
+| Corner | Ramp before the stall, V/us | Ramp 1 after | Ramp 4 after | IBIAS's shift on ramp 4, mV | IBIAS_OTA 50 ns after EN | 1 us after | 5 us after | IBIAS pin's dip, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.552 | +56.1% | +27.2% | -27.4 | +925% | +130% | +0.3% | 198 |
+| ss_hot | 6.525 | +48.9% | +22.1% | -27.0 | +697% | +132% | +4.1% | 211 |
+
+- The plan wants IRP back within 0.05% four VD50 periods after any disturbance. Ramp 4 misses that by far at both corners, and stands as miss:case:stall_ramp_slope on signoff/pending.
+- IBIAS_OTA holds 10.4 uA 50 ns after EN at tt, ten times its share. We ask it to be within bias_copy_ota's 10% 1 us after EN. It is not, and that stands as miss:case:en_rise_ota_bias. trim_dac's own case, miss:case:trim_en_settle, reads IRP the same way.
+- Cross-checks. The design review's own decks, written apart from ours, read IBIAS_OTA at 10.4 uA 50 ns and 2.3 uA 1 us after EN with a dip of 198 mV at tt, as ours do, and the first ramp after the stall 54% steeper than a clean ramp of 7.61 V/us, where ours reads 11.79 V/us, 55% steeper than that ramp. By hand, IRP at code 32 (8.0039 uA in the sign-off run at 0f2abf6) over C1's 1023.5 fF gives 7.82 V/us, and the ramp before the stall reads 3.4% under it, of which the review's B1 explains 1.9% as the array's gate pulled by SUM.
+- Neither binding row sees these yet. VCMP is silent for about 9 us after EN in the plan's start bench, and the watchdog bench stops each stalled run once VPK passes 1.5 V.
 
 ## Sign-off bench
 
@@ -80,7 +98,7 @@ benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBI
 
 ### Results
 
-The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner.
+The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner. The CI run on a fresh clone of ac689d5, pinned to 2 cores, gave the same figures to the digits shown.
 
 | Corner | force_us | force_high_us | force_low_us | vpk_drop_mv | idd_off_ua | forced_2mhz |
 |---|---|---|---|---|---|---|
