@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "benches" / "fvc_design"
 CASES = ROOT / "tests" / "cases" / "fvc_design"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 TYPICAL = {"MOSCORNER": "mos_tt", "CAPCORNER": "cap_typ", "TEMPVAL": "27", "SCALEVAL": "1.0", "SEP": "_"}
 
 
@@ -25,12 +25,7 @@ def run_deck(template, netlist, folder):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
                             env=environment)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
 # STALL DECK
