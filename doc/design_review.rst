@@ -285,7 +285,7 @@ The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (d
 The drawn converter
 ^^^^^^^^^^^^^^^^^^^
 
-fvc departs from the plan in a few places: it adds no EN gate of its own, its delay cells are held expired rather than discharged while EN is low, WATCHDOG drives the precharge through one inverter, and it has the port IBIAS_OTA. A helper with no part in the cell was given the specification, the plan, doc/fvc.md, the cell's extracted netlist of ac689d5's layout and its schematic netlist, and worked cases to break the switches, EN, the watchdog and the bias. It made 50 ngspice runs on the kit's HV models at code 32, at the five corners and at 3.0 and 3.6 V for the watchdog, mostly on the extracted netlist. One run at ff_cold found no operating point and gives no figure, and a rerun with a nodeset stands in its place. It ran no mismatch and nothing at the loop level. Its cases follow, in our words, with what we did.
+fvc departs from the plan in four places. It adds no EN gate of its own, holds its delay cells expired rather than discharged while EN is low, drives the precharge from WATCHDOG through one inverter, and has the port IBIAS_OTA. A helper with no part in the cell was given the specification, the plan, doc/fvc.md, the cell's extracted netlist of ac689d5's layout and its schematic netlist, and worked cases to break the switches, EN, the watchdog and the bias. It made 50 ngspice runs on the kit's HV models at code 32, at the five corners and at 3.0 and 3.6 V for the watchdog, mostly on the extracted netlist. One run at ff_cold found no operating point and gives no figure, and a rerun with a nodeset stands in its place. It ran no mismatch and nothing at the loop level. Its cases follow, in our words, with what we did.
 
 .. list-table::
    :header-rows: 1
@@ -357,5 +357,5 @@ The plan's design review, in its section on the whole block and the loop benches
 Not covered yet
 ---------------
 
-- The overshoot, start, watchdog, trim and supply findings (R1, R2, R6, R7's trim codes, R9 to R11) have no bench in this project yet. Each stands as the pending row named above.
+- The overshoot, start, trim and supply findings (R1, R2's start, R6, R7's trim codes, R9 to R11) have no bench in this project yet. Each stands as the pending row named above.
 - No run of ours has repeated the reviewers' loop models. The Gm range in R1 is theirs.
