@@ -285,7 +285,7 @@ The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (d
 The drawn converter
 ^^^^^^^^^^^^^^^^^^^
 
-fvc departs from the plan in four places. It adds no EN gate of its own, holds its delay cells expired rather than discharged while EN is low, drives the precharge from WATCHDOG through one inverter, and has the port IBIAS_OTA. A helper with no part in the cell was given the specification, the plan, doc/fvc.md, the cell's extracted netlist of ac689d5's layout and its schematic netlist, and worked cases to break the switches, EN, the watchdog and the bias. It made 50 ngspice runs on the kit's HV models at code 32, at the five corners and at 3.0 and 3.6 V for the watchdog, mostly on the extracted netlist. One run at ff_cold found no operating point and gives no figure, and a rerun with a nodeset stands in its place. It ran no mismatch and nothing at the loop level. Its cases follow, in our words, with what we did.
+fvc departs from the plan in four places. It adds no EN gate of its own, holds its delay cells expired rather than discharged while EN is low, drives the precharge from WATCHDOG through one inverter, and has the port IBIAS_OTA. A helper with no part in the cell was given the specification, the plan, doc/fvc.md, the cell's extracted netlist of ac689d5's layout and its schematic netlist, and worked cases to break the switches, EN, the watchdog and the bias. It made 50 ngspice runs on the kit's HV models at code 32, at the five corners and at 3.0 and 3.6 V for the watchdog, mostly on the extracted netlist. One run at ff_cold found no operating point and gives no figure, and a rerun with a nodeset stands in its place. It ran no mismatch and nothing at the loop level. Its decks stayed in a folder of its own and are not committed, and figures below that no deck of ours names are its own. Our decks in benches/fvc_design repeat V3 and V4. Its cases follow, in our words, with what we did.
 
 .. list-table::
    :header-rows: 1

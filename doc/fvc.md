@@ -79,7 +79,7 @@ Two disturbances leave IRP's mirror gate, IBIAS, far from its DC point for micro
 
 - The plan wants IRP back within 0.05% four VD50 periods after any disturbance. Ramp 4 misses that by far at both corners, and stands as miss:case:stall_ramp_slope on signoff/pending.
 - IBIAS_OTA holds 10.4 uA 50 ns after EN at tt, ten times its share. We ask it to be within bias_copy_ota's 10% 1 us after EN. It is not, and that stands as miss:case:en_rise_ota_bias. trim_dac's own case, miss:case:trim_en_settle, reads IRP the same way.
-- Cross-checks. The design review's own decks, written apart from ours, read IBIAS_OTA at 10.4 uA 50 ns and 2.3 uA 1 us after EN with a dip of 198 mV at tt, as ours do, and the first ramp after the stall 54% steeper than a clean ramp of 7.61 V/us, where ours reads 11.79 V/us, 55% steeper than that ramp. By hand, IRP at code 32 (8.0039 uA in the sign-off run at 0f2abf6) over C1's 1023.5 fF gives 7.82 V/us, and the ramp before the stall reads 3.4% under it, of which the review's B1 explains 1.9% as the array's gate pulled by SUM.
+- Cross-checks. The design review's own decks, written apart from ours and not kept, read IBIAS_OTA at 10.4 uA 50 ns and 2.3 uA 1 us after EN with a dip of 198 mV at tt, as ours do, and the first ramp after the stall 54% steeper than a clean ramp of 7.61 V/us, where ours reads 11.79 V/us, 55% steeper than that ramp. By hand, IRP at code 32 (8.0039 uA in the sign-off run at 0f2abf6) over C1's 1023.5 fF gives 7.82 V/us, and the ramp before the stall reads 3.4% under it, of which the review's B1 explains 1.9% as the array's gate pulled by SUM.
 - Neither binding row sees these yet. VCMP is silent for about 9 us after EN in the plan's start bench, and the watchdog bench stops each stalled run once VPK passes 1.5 V.
 
 ## Sign-off bench

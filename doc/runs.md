@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, after two commits of notes | dc6bd07 | 2 | 2572 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with the stall and EN-rising deck tests | 72833c8 | 2 | 2849 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc | ac689d5 | 2 | 2748 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with trim_dac | b6b2a97 | 2 | 1509 | exit 0, SIGNOFF OPEN |
@@ -25,7 +26,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
 - fvc takes CI from 1509 s at b6b2a97 to 2748 s at ac689d5, 45.8 minutes, over the plan's 45-minute hold and under the specification's 60. Of it the tests took 253 s (425 passed), the spec check 2227 s, the faults 204 s, and drc, lvs and pex 32, 22 and 22 s. During the run other simulations of ours ran on the six cores that CI was not pinned to. The spec check grew from 1182 s to 2227 s. fvc_watchdog's five corners come to about 1,050 CPU s if ss_hot and sf_hot cost what tt does and fs_cold what ff_cold does (see Benches), about half the growth on 2 cores. We have not traced the rest.
-- At 72833c8, with nothing else running on the machine, CI took 2849 s, 47.5 minutes: the tests 254 s (430 passed), the spec check 2274 s, the faults 259 s, and drc, lvs and pex 22, 25 and 25 s. The five tests that it adds take about 2 s. Two runs of nearly the same work differ by 100 s, so the 2-core figure is known to a few percent only.
+- At 72833c8, with nothing else running on the machine, CI took 2849 s, 47.5 minutes: the tests 254 s (430 passed), the spec check 2274 s, the faults 259 s, and drc, lvs and pex 22, 25 and 25 s. The five tests that it adds take about 2 s. At dc6bd07, whose commits since 72833c8 change only notes, it took 2572 s, also alone: the tests 233 s, the spec check 2074 s and the faults 203 s. The same work took 2572 to 2849 s in these runs, so the 2-core figure is known to about 10% only.
 - trim_dac takes CI from 481 s at b778321 (the previous issue's closing run) to 1509 s at b6b2a97. The spec check took 1182 s of it, and the trim benches' 50 runs, about 1550 CPU s (see Benches), are most of the growth. The tests took 139 s, of which the steering cases on the schematic netlists about 130 s. The plan holds CI under 45 minutes on 2 cores, and this run took 25.
 - fvc_phases and its eight cells add 300 s to CI, from the runs of fb20b64 and 72f4fa9, both on fresh clones on this machine. The first ran alone. During the second, other simulations ran on the six cores that CI was not pinned to. The previous record of fb20b64 is 370 s, so load moves a whole run by more than a minute. The spec check took 390 s at 72f4fa9, and the fvc_phases bench's 20 runs, about 490 CPU s (see Benches), are most of the growth. drc, lvs, pex and the faults grew by a few seconds each.
 - At 883462d the spec check took 294 s against 234 s at 39be88f. The stacks and the fold give the extracted OTA 193 devices against 130, 66 of them dummies against 27, and every OTA bench run takes longer (see Benches).
@@ -71,7 +72,7 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 | VCMP at 2 MHz | 4.02 | 37.9 | 9.4 | 4.02 | 83.1 | 20.7 |
 
 - The cost goes with the edges more than with the simulated time: the 12 MHz run takes 67 s per us, and the 2 MHz run, with an edge every 250 ns, 9.4 s per us.
-- The ff_cold row is the run.sp of `signoff sim signoff/cfc_loop.toml fvc_watchdog --corner ff_cold` on the extracted fvc of ac689d5, run alone on one core under `/usr/bin/time` in the same way. Its transients take 271 of its 300 CPU s and need 46,677 Newton iterations against the tt run's 132.8 s of transients. The cold corner costs twice the typical one, as the plan's budget assumes.
+- The ff_cold row is the run.sp of `signoff sim signoff/cfc_loop.toml fvc_watchdog --corner ff_cold` on the extracted fvc of ac689d5, pinned to a core of its own under `/usr/bin/time` with the same rusage lines. It did not run alone: a CI run held two other cores and the design review's simulations four more. Its transients take 271 of its 300 CPU s and need 46,677 Newton iterations against the tt run's 132.8 s of transients. The cold corner costs about twice the typical one, as the plan's budget assumes, though the load on the machine may account for part of that.
 
 ## Against the plan's budget
 
