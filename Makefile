@@ -12,10 +12,13 @@ XHOME   := $(abspath build/xschem_home)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+# cells that no mismatch sample runs on, simulated with their parallel devices merged
+SIMULATED := fvc
+SIM_NETLISTS := $(SIMULATED:%=build/sim/%.spice)
 
-.PHONY: all setup tools netlists gds test guard signoff clean
+.PHONY: all setup tools netlists gds sim test guard signoff clean
 
-all: netlists gds
+all: netlists gds sim
 
 # SET-UP
 setup: tools $(VENV)/.installed
@@ -55,9 +58,21 @@ build/gds/fvc_phases.gds: $(HV_CELLS:%=layout/%.py)
 build/gds/trim_dac.gds: $(TRIM_CELLS:%=layout/%.py)
 build/gds/fvc.gds: $(FVC_PARTS:%=layout/%.py)
 
+# SIMULATION NETLISTS
+sim: $(SIM_NETLISTS)
+
+# signoff extract gives a cell's own netlist once its extracted key is set, so Magic's comes from a copy
+# of the configuration without the key.
+build/sim/%.spice: build/gds/%.gds build/netlist/%.spice tayprim/sim_netlist.py signoff/cfc_loop.toml
+	@mkdir -p build/sim/magic
+	sed '/^extracted = /d' signoff/cfc_loop.toml > build/sim/magic/cfc_loop.toml
+	signoff extract build/sim/magic/cfc_loop.toml $* --out build/sim/magic/logs --to build/sim/magic
+	$(PYTHON) -m tayprim.sim_netlist build/sim/magic/$*.spice $@
+
 # CHECKS
+# Two workers, each taking whole files, so that a file's shared layout or runs are made once.
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile
 
 guard: $(GUARDED:%=build/gds/%.gds)
 	$(PYTHON) -m tayprim.checks.guard_ring $^

@@ -39,6 +39,8 @@ xota_4b ibias_ota ibias_ota ota_4 vdd sg13_hv_pmos w=1u l=10u ng=1 m=1
 * VALUES FOR THE CONTROL SCRIPT
 vhalf half_value 0 {vdd/2}
 vbias bias_value 0 {ibias_scale*1u}
+* Gear at reltol 1e-3 took 39% less CPU at tt and fs_cold but stopped on a too-small time step at ff_cold,
+* and trapezoidal integration at 1e-3 lost RST's first edge at tt (doc/runs.md).
 .option reltol=1e-4 abstol=1e-13 method=gear
 .tran 0.5n 1u 0 5n
 .control

@@ -21,10 +21,13 @@ xota_4b ibias_ota ibias_ota ota_4 vdd sg13_hv_pmos w=1u l=10u ng=1 m=1
 .nodeset v(xdut.xphasesSEPq)=0 v(xdut.xphasesSEPqn)={vdd}
 .nodeset v(xdut.xphasesSEPxdividerSEPmaster)={vdd} v(xdut.xphasesSEPxdividerSEPmaster_b)=0
 .nodeset v(xdut.xphasesSEPxdividerSEPslave)={vdd}
+* The nodesets alone let the operating point of the merged simulation netlist settle with VD50 and RAMP
+* high, which added the steering pair to C1 and read 1028.16 fF. A source holds the divider's Q low.
+vhold_q xdut.xphasesSEPq 0 0
 .control
 set num_threads=1
 op
-print v(xdut.rst) v(xdut.xfer) v(xdut.ramp)
+print v(xdut.rst) v(xdut.xfer) v(xdut.ramp) v(xdut.xphasesSEPqn)
 ac lin 1 1meg 1meg
 let c1_ff = -imag(i(vc1))/(2*pi*1e6)*1e15
 print c1_ff

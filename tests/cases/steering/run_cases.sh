@@ -30,7 +30,20 @@ for case in low mid; do
     echo ".include $phases"
     tail -n +2 "$root/benches/trim_steering.sp"
   } > $case.sp
-  PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $case.sp > $case.log 2>&1 || { echo "$case: ngspice failed, see $PWD/$case.log" >&2; exit 1; }
+done
+# RUNS
+# The two cases run side by side, each on one thread.
+PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b low.sp > low.log 2>&1 &
+low_run=$!
+PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b mid.sp > mid.log 2>&1 &
+mid_run=$!
+failed=
+wait $low_run || failed="$failed low"
+wait $mid_run || failed="$failed mid"
+for case in $failed; do echo "$case: ngspice failed, see $PWD/$case.log" >&2; done
+test -z "$failed" || exit 1
+# FIGURES
+for case in low mid; do
   for figure in start_kick_mv end_kick_mv; do
     value=$(awk -v name=$figure '$1 == name && $2 == "=" {print $3}' $case.log)
     test -n "$value" || { echo "$case: no $figure in $PWD/$case.log" >&2; exit 1; }

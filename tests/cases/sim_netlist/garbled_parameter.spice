@@ -1,0 +1,5 @@
+* a cell written for tests/test_sim_netlist.py whose MOS has a parameter without a value
+.subckt garbled VDD VSS A Y
+Xgood Y A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l= pre_layout=0
+Cw1 Y VSS 1.5e-15
+.ends garbled
