@@ -30,7 +30,9 @@ vperiod period_value 0 {period}
 vfirst first_value 0 {first_edge}
 vhalf half_value 0 {vdd/2}
 .option reltol=1e-4 abstol=1e-13 method=gear
-.tran 0.1n {first_edge + 5.5*period}
+* A 0.5 ns step limit in place of the 0.1 ns that the print step set moved each kick by at most 0.26 mV
+* at the five corners and took less than half the CPU (doc/runs.md).
+.tran 0.1n {first_edge + 5.5*period} 0 0.5n
 .control
 set num_threads=1
 run
