@@ -48,16 +48,6 @@ def parse_mos(number, line):
     return fields[0], positional[:4], model, parameters
 
 
-def spice_number(text):
-    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-                "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    lowered = text.lower()
-    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
-        if lowered.endswith(suffix):
-            return float(lowered[: -len(suffix)]) * suffixes[suffix]
-    return float(lowered)
-
-
 # MERGING
 def merge_key(nets, model, parameters):
     """Devices with equal keys are parallel copies. m is left out, since it is what merging adds."""
@@ -86,7 +76,10 @@ def simulation_netlist(text):
         if len({net.lower() for net in nets}) == 1:
             dropped += 1
             continue
-        copies = spice_number(parameters.get("m", "1"))
+        try:
+            copies = float(parameters.get("m", "1"))
+        except ValueError:
+            copies = 0
         if copies <= 0 or copies != int(copies):
             raise NetlistError(f"line {number}: m is not a whole number above 0: {line}")
         key = merge_key(nets, model, parameters)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tayprim.sim_netlist import NetlistError, simulation_netlist, spice_number
+from tayprim.sim_netlist import NetlistError, simulation_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sim_netlist"
@@ -86,13 +86,6 @@ def test_continuation_lines_are_read_as_one_device():
     assert "X1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u m=2" in result
 
 
-def test_spice_numbers_read_with_their_suffixes():
-    assert spice_number("7.16826m") == pytest.approx(7.16826e-3)
-    assert spice_number("2meg") == pytest.approx(2e6)
-    assert spice_number("0.34p") == pytest.approx(3.4e-13)
-    assert spice_number("3") == 3
-
-
 # BAD INPUT
 
 @pytest.mark.parametrize("name", ["garbled_device.spice", "garbled_parameter.spice", "no_mos.spice"])
@@ -101,9 +94,10 @@ def test_a_garbled_or_empty_netlist_fails(name):
         simulation_netlist((CASES / name).read_text())
 
 
-def test_a_copy_count_that_is_not_whole_fails():
+@pytest.mark.parametrize("count", ["1.5", "0", "2k"])
+def test_a_copy_count_that_is_not_a_whole_number_fails(count):
     with pytest.raises(NetlistError):
-        simulation_netlist("X1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u m=1.5\n")
+        simulation_netlist(f"X1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u m={count}\n")
 
 
 def run_command(arguments):

@@ -20,7 +20,7 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 
 ## Set-up
 
-Required tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice`, `magic`, `netgen`, and Python 3.11 as `python3`. `$PDK_ROOT` must hold ihp-sg13g2. Everything else is installed by the commands below into `.venv`. The tests and the build work with an empty HOME.
+Required tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice`, `magic`, `netgen`, and Python 3.11 as `python3`. `$PDK_ROOT` must hold ihp-sg13g2. Everything else is installed by the commands below into `.venv`, pytest-xdist among it, so that `make test` runs the suite in two worker processes. The tests and the build work with an empty HOME.
 
 | Job | Command |
 |---|---|
@@ -43,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | doc/ | design notes and run records |
 | tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
 
-`make` writes netlists to build/netlist and layouts to build/gds. Nothing under build/ is committed.
+`make` writes netlists to build/netlist, layouts to build/gds and fvc's simulation netlist, Magic's extraction with parallel devices merged, to build/sim (doc/fvc.md). Nothing under build/ is committed.
 
 ## Notes
 

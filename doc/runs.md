@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, with fvc's simulation netlist, the trim code sweep, the step limits and the tests in two workers | 9f77072 | 2 | 1933 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, after two commits of notes | dc6bd07 | 2 | 2572 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with the stall and EN-rising deck tests | 72833c8 | 2 | 2849 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc | ac689d5 | 2 | 2748 | exit 0, SIGNOFF OPEN |
@@ -25,6 +26,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
+- At 9f77072 CI took 1933 s, 32.2 minutes, against 2572 to 2849 s for the same content at dc6bd07 and 72833c8: the tests 86 s (454 passed), the spec check 1605 s, the faults 168 s, and drc, lvs and pex 28, 29 and 28 s. Our bench timings held the other six cores the whole time, so the run was slower than on a quiet machine by an amount we have not measured. The spec check kept its 38 items and the faults their 5.
 - fvc takes CI from 1509 s at b6b2a97 to 2748 s at ac689d5, 45.8 minutes, over the plan's 45-minute hold and under the specification's 60. Of it the tests took 253 s (425 passed), the spec check 2227 s, the faults 204 s, and drc, lvs and pex 32, 22 and 22 s. During the run other simulations of ours ran on the six cores that CI was not pinned to. The spec check grew from 1182 s to 2227 s. fvc_watchdog's five corners come to about 1,050 CPU s if ss_hot and sf_hot cost what tt does and fs_cold what ff_cold does (see Benches), about half the growth on 2 cores. We have not traced the rest.
 - At 72833c8, with nothing else running on the machine, CI took 2849 s, 47.5 minutes: the tests 254 s (430 passed), the spec check 2274 s, the faults 259 s, and drc, lvs and pex 22, 25 and 25 s. The five tests that it adds take about 2 s. At dc6bd07, whose commits since 72833c8 change only notes, it took 2572 s, also alone: the tests 233 s, the spec check 2074 s and the faults 203 s. The same work took 2572 to 2849 s in these runs, so the 2-core figure is known to about 10% only.
 - trim_dac takes CI from 481 s at b778321 (the previous issue's closing run) to 1509 s at b6b2a97. The spec check took 1182 s of it, and the trim benches' 50 runs, about 1550 CPU s (see Benches), are most of the growth. The tests took 139 s, of which the steering cases on the schematic netlists about 130 s. The plan holds CI under 45 minutes on 2 cores, and this run took 25.
@@ -76,12 +78,92 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 
 ## Against the plan's budget
 
-The plan's budget gives each bench CPU minutes on one core, with the simulation netlist, trim codes from the previous solution and the other levers of its Simulation economy in place. None of those levers is built yet, so our figures are for the extracted cells as Magic writes them.
+The plan's budget gives each bench CPU minutes on one core, with its Simulation economy's levers in place. We ran each bench at tt and ff_cold with `signoff sim signoff/cfc_loop.toml BENCH --corner tt,ff_cold`, on a worktree of 5df95b7 (before) and on main with the changes of 9e7f9bd and 9f77072 (after), and ran every run.sp again under `/usr/bin/time`, four at a time on four cores of their own. The two states ran side by side, and for trim_dac the CI run at 9f77072 held the last two cores, so every core was busy. A trim_dac run took 22 CPU s here against 16 to 20 s side by side on two cores, so these figures are high by up to a third.
 
-| Bench | Plan's budget line | tt, CPU s | ff_cold, CPU s |
+Five corners are estimated as three times tt and twice ff_cold, since ss_hot and sf_hot cost about what tt does and fs_cold what ff_cold does. trim_dac's 40 samples run at tt only, and its tt column holds them.
+
+| Bench | Runs in CI | tt, CPU s, before | tt, after | ff_cold, before | ff_cold, after | Five corners, CPU min, before | After | Plan's budget line |
+|---|---|---|---|---|---|---|---|---|
+| ota_dc | 200 | 37.6 | 39.7 | 36.1 | 40.1 | 3.1 | 3.3 | |
+| ota_ac | 45 | 19.0 | 19.5 | 18.6 | 18.5 | 1.6 | 1.6 | |
+| caps_ac, cint_ac | 6 | 0.5 | 0.5 | 0.4 | 0.4 | 0.0 | 0.0 | |
+| OTA and capacitor benches | 251 | | | | | 4.7 | 4.9 | 10 |
+| fvc_phases, 4.4 to 5.0 us a run | 20 | 168.2 | 73.2 | 214.4 | 103.1 | 15.6 | 7.1 | |
+| trim_dac, 64 codes, three output sweeps, EN low | 45 | 1654.0 | 919.4 | 55.3 | 21.5 | 30.9 | 16.8 | |
+| trim_steering, 0.86 us | 5 | 108.8 | 49.1 | 121.7 | 58.1 | 9.5 | 4.4 | |
+| fvc_phases, trim_dac, trim_steering | 70 | | | | | 56.0 | 28.3 | 12 |
+| fvc_watchdog, 9.5 us a corner in six transients | 5 | 241.2 | 105.2 | 298.5 | 149.3 | 22.0 | 10.2 | 6 |
+| all benches | 326 | | | | | 82.7 | 43.5 | 28 |
+
+- The OTA and capacitor benches sit within their line. Most of an ota_dc run is ngspice reading the kit's models.
+- fvc_phases, trim_dac and trim_steering together are 2.4 times their line. trim_dac's 40 samples take 15 of the 28 minutes, 22.4 CPU s each. In a sample we timed, the code sweep took 26 of 31 s: 1,009 points at reltol 1e-5 on Magic's netlist of trim_dac, which keeps every unit apart so that each has its own mismatch draw. Fewer points per code would cut it where Newton still holds: with 8 steps in place of 16 the sweep fell back to gmin stepping at 26 codes at tt.
+- fvc_watchdog is 1.7 times its line, with the merged netlist. Its six runs simulate 9.5 us a corner, of which the 2 MHz run takes 4 us to read WATCHDOG over eight periods, and the forced runs last until VPK passes 1.5 V. The cost goes with the edges (the fvc_watchdog table above), so what would cut it is fewer VCMP periods in the 12 MHz and EN runs. A looser reltol stopped at ff_cold (Integration settings below).
+
+## Simulation netlist of fvc
+
+We ran fvc_watchdog at tt and ss_hot on both netlists of the layout of 1060465, with the code of 9e7f9bd: `signoff sim signoff/cfc_loop.toml fvc_watchdog --corner tt,ss_hot` on ours, and the same with build/sim/magic/cfc_loop.toml on Magic's. Figures are from each run's log. CPU is each run.sp run again under `/usr/bin/time`, pinned to a core of its own, three such runs at a time while two helpers' simulations held five other cores.
+
+| Figure | Row's margin | tt, Magic's | tt, merged | ss_hot, Magic's | ss_hot, merged |
+|---|---|---|---|---|---|
+| force_us | 0.94 us or more | 1.02349 | 1.02349 | 1.05823 | 1.05826 |
+| force_low_us | | 1.00981 | 1.00981 | 1.04358 | 1.04362 |
+| vpk_drop_mv | 50 mV | 0 | 0 | 0 | 0 |
+| idd_off_ua | 0.033 uA or more | 0.057635 | 0.057635 | 0.066519 | 0.066519 |
+| forced_2mhz | | 0 | 0 | 0 | 0 |
+| watchdog_peak, V | | 0.12457 | 0.12479 | 0.13013 | 0.13007 |
+| idd_clocked_xfer_ua | | 4.657 | 4.651 | 4.535 | 4.670 |
+| idd_clocked_rst_ua | | 3.811 | 3.888 | 3.763 | 3.768 |
+| CPU s | | 256.7 | 138.7 | 241.1 | 126.4 |
+
+- Every row's figure moves by less than a thousandth of its margin, so the merge passes the issue's tenth by a wide gap. The merged netlist runs 1.85 to 1.9 times faster.
+- idd_clocked, the supply current averaged over 0.3 to 0.5 us after EN falls with VCMP still running, moves by up to 3%. It has no row. It averages switching spikes over about two VCMP periods, so it follows the time steps that each netlist takes.
+- IRP at code 32, from C1's slope before the stall in benches/fvc_design/stall_template.cir at tt times the C1 net's 1023.475 fF, reads 7.72914 uA on Magic's netlist and 7.72919 uA on ours, 6 ppm apart. The stall deck took 137.3 CPU s on Magic's netlist and 67.2 s on ours. trim_dac's own bench runs on Magic's netlist of trim_dac and is not part of this comparison.
+
+## trim_dac's code sweep
+
+From 9f77072 trim_dac.sp reads the 64 codes in one dc sweep in Gray order (doc/trim_dac.md) in place of 64 operating points, each from gmin stepping. We ran the bench of 5df95b7 and the new one at the five corners (`signoff sim signoff/cfc_loop.toml trim_dac --corner tt,ss_hot,ff_cold,sf_hot,fs_cold --samples 0`) and in the 40 samples at tt (`--corner tt --samples 40`), and compared every printed figure of the 45 runs.
+
+| Figure | Largest change | Where | Bound |
 |---|---|---|---|
-| fvc_watchdog | 5 runs of about 60 VCMP periods, 6 CPU minutes | 151 | 300 |
+| irp_code0_ua | 0.005 nA | tt | 0.01% and 0.1 nA |
+| irp_code32_ua | 0.005 nA | tt | 0.01% and 0.1 nA |
+| irp_code63_ua | 0.049 nA, 4.7 ppm | fs_cold | 0.01% and 0.1 nA |
+| lsb_na | 0.0008 nA | fs_cold | 0.1 nA |
+| dnl_least_lsb | 0.00012 LSB | ff_cold | 0.001 LSB |
+| dnl_greatest_lsb | 0.00084 LSB | fs_cold | 0.001 LSB |
+| carry_step_lsb | 0.00012 LSB | sample 7 | 0.001 LSB |
+| code_8ua | 0 | | equal |
+| copy_phases_ratio, copy_ota_ratio | 2.5e-8 | sample 15 | 0.01% |
+| output_change_pct | 2.7e-6, from 0.002104 to 0.002107 | tt | |
+| idd_off_ua | 5e-8 uA | tt | |
 
-- fvc_watchdog is over its line. The two measured corners alone take 451 CPU s, 7.5 minutes. With ss_hot and sf_hot at tt's cost and fs_cold at ff_cold's, the five come to about 1,050 CPU s, 17.5 minutes. Five of its six runs have VCMP at 9.5 or 12 MHz, and they take 95 of the 133 CPU s of transients at tt.
-- What would cut it: the plan's simulation netlist of fvc, with parallel devices merged, which a trial in the plan ran 2.2 times faster on the same cell.
+- The 0.00084 LSB at fs_cold is the old bench's rounding. It kept six digits of each current, 0.1 nA once IRP passes 10 uA. The old method printed at full precision reads dnl_greatest_lsb at fs_cold as 1.000086, the new bench 1.000087 and the new sweep at reltol 1e-7 1.000085, where the old bench printed 1.000921.
+- output_change_pct reads a span of about 0.2 nA and idd_off_ua about 2 pA, so both sit at the solver's resolution, far under their limits.
+- A run took 16 to 20 CPU s against 31 to 37 s before, run side by side on two cores at tt, ff_cold and fs_cold. The 40 samples fall back to gmin stepping more often than the corners, 68 times in all, and take 18.7 s a run on average.
 
+## Integration settings
+
+We ran fvc_watchdog (merged netlist) and fvc_phases at tt and fs_cold from the run.sp files of `signoff sim` at 9e7f9bd, with only the `.option` line changed, each pinned to a core of its own, three at a time. The bound is a tenth of each row's margin at its baseline figure, gear at reltol 1e-4.
+
+| Setting | fvc_watchdog CPU, both corners | Worst row move, share of margin | fvc_phases CPU, eight runs | Worst row move, share of margin |
+|---|---|---|---|---|
+| gear, reltol 1e-4 (kept) | 288.5 s | | 360.4 s | |
+| trap, reltol 1e-4 | 230.3 s | 0.0005 | 340.0 s | 0.060 (xfer_ns, fs_cold) |
+| gear, reltol 1e-3 | 174.9 s | 0.0020 | 299.8 s | 0.29 (gap_xfer_rst_ns), and one run stopped on a too-small time step |
+| trap, reltol 1e-3 | 137.7 s | figures lost at tt | 277.9 s | 0.23 (ramp_error_ns) |
+
+- gear at reltol 1e-3 passed fvc_watchdog at tt and fs_cold. Run at all five corners, it stopped at ff_cold on a too-small time step at the IBIAS node, so fvc_watchdog keeps 1e-4.
+- trap at reltol 1e-3 lost RST's first edge at tt in the 12 MHz run, and the EN case that needs it printed nothing.
+- trap at reltol 1e-4 passes both benches at the two corners, but saves 6% on fvc_phases, within the machine's spread, and the plan records trap aborting at ff_cold. We kept gear.
+- The step limit counts for more. Both fvc_phases and trim_steering took their print step (0.5 ns and 0.1 ns) as the largest time step. fvc_phases spends 9.1 of 34.3 CPU s at tt in the 2 us before VCMP's first edge, 4,068 steps where nothing moves. With a limit of 5 ns and 0.5 ns, at all five corners and every at-point (`signoff sim` of both benches before and after), no row's figure moved by more than 0.044 of its margin (xfer_ns of fvc_phases at fs_cold, duty 0.8 and 6 MHz, from 7.838 to 7.918 ns) and the kicks by at most 0.26 mV, 0.0064 of their margin. Those limits are in both decks from 9f77072.
+
+| fvc_phases row | Worst move, share of margin |
+|---|---|
+| phases_ramp_width | 0.011 |
+| phases_ramp_b_width | 0.007 |
+| phases_gap_ramp_xfer | 0.005 |
+| phases_xfer_width | 0.044 |
+| phases_gap_xfer_rst | 0.016 |
+| phases_rst_width | 0.004 |
+| phases_rst_spare | 0.004 |
+| phases_watchdog | 0.008 |

@@ -52,7 +52,7 @@ The plan's area estimate for the trim DAC was 50 x 40 um. The matching needs 10 
 
 ## Benches and rows
 
-benches/trim_dac.sp holds RAMP high and the output at 0.5 V, and sets the 64 codes one operating point each from the control script, so a mismatch sample keeps its draw across them. It prints IRP at codes 0, 32 and 63, the least and greatest step between adjacent codes in LSB of (IRP at 63 - IRP at 0)/63, the step into code 32, the code nearest 8.00 uA, the span of IRP as the output moves from 0 to 1.5 V (the worst of codes 0, 32 and 63), the copies against their shares, and the VDD current with EN low beyond the reference's. benches/trim_steering.sp drives the steering pair from fvc_phases at 12 MHz and prints the farthest SUM moves, either way, from 3 ns before each crossing of RAMP to 10 ns after, over two ramp starts and two ramp ends.
+benches/trim_dac.sp holds RAMP high and the output at 0.5 V, and reads the 64 codes in one dc sweep, so a mismatch sample keeps its draw across them. The sweep visits the codes in Gray order and moves the one bit that changes in 16 small steps, so that each code starts from the solution of the code before. It prints IRP at codes 0, 32 and 63, the least and greatest step between adjacent codes in LSB of (IRP at 63 - IRP at 0)/63, the step into code 32, the code nearest 8.00 uA, the span of IRP as the output moves from 0 to 1.5 V (the worst of codes 0, 32 and 63), the copies against their shares, and the VDD current with EN low beyond the reference's. benches/trim_steering.sp drives the steering pair from fvc_phases at 12 MHz and prints the farthest SUM moves, either way, from 3 ns before each crossing of RAMP to 10 ns after, over two ramp starts and two ramp ends.
 
 Our rows, with the figures of the sign-off run at commit 0f2abf6 on the extracted cells:
 
@@ -117,7 +117,8 @@ We ran the run.sp files of the sign-off run at commit 0f2abf6 again on this mach
 | trim_dac, 64 operating points, three output sweeps and EN low | 5 corners and 40 samples | 25 to 26 | about 1150 |
 | trim_steering, 0.86 us with fvc_phases | 5 corners | 74 to 90 | about 400 |
 
-- The 64 codes take one ngspice run for each corner and sample. Every operating point failed its first Newton run, so the bench starts each one at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s.
+- The 64 codes take one ngspice run for each corner and sample. Until 9e7f9bd each code was an operating point of its own, started at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s. The code sweep that replaced them halves the run again (doc/runs.md).
+- In a plain sweep of the codes in binary order, 62 of the 63 codes failed Newton and fell back to gmin stepping. In Gray order with a rising bit in even steps, up to 18 did at the cold corners, near the trim inverter's threshold. A rising bit now climbs from 30% to 60% of VDD in steps of 3%, and a falling bit drops in one step. Over the five corners and 40 samples, 71 of the 2,835 moves from one code to the next still fall back, at most 4 in one run.
 - The whole sign-off run at commit 0f2abf6 took 480 s of wall time and 2597 CPU s on 8 cores.
 
 ## Not yet done
