@@ -31,7 +31,7 @@ vhalf half_value 0 {vdd/2}
 * VCMP edge. Gear at reltol 1e-4 and abstol 1e-13 ran every corner and case.
 .option reltol=1e-4 abstol=1e-13 method=gear
 * A 5 ns step limit in place of the 0.5 ns that the print step set moved no row's figure by a tenth of its
-* margin and took a third of the CPU, most of it saved in the 2 us before the first edge (doc/runs.md).
+* margin and took less than half the CPU, much of it saved in the 2 us before the first edge (doc/runs.md).
 .tran 0.5n {last_edge + 2u} 0 5n
 .control
 set num_threads=1

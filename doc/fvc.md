@@ -111,7 +111,7 @@ benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBI
 
 ### Results
 
-The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner. The CI run on a fresh clone of ac689d5, pinned to 2 cores, gave the same figures to the digits shown.
+The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner. The CI run on a fresh clone of ac689d5, pinned to 2 cores, gave the same figures to the digits shown. So did the CI run at 1e01979 on the simulation netlist.
 
 | Corner | force_us | force_high_us | force_low_us | vpk_drop_mv | idd_off_ua | forced_2mhz |
 |---|---|---|---|---|---|---|

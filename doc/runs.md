@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, with the run-time notes, nothing else running | 1e01979 | 2 | 1548 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc's simulation netlist, the trim code sweep, the step limits and the tests in two workers | 9f77072 | 2 | 1933 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, after two commits of notes | dc6bd07 | 2 | 2572 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with the stall and EN-rising deck tests | 72833c8 | 2 | 2849 | exit 0, SIGNOFF OPEN |
@@ -26,6 +27,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
+- At 1e01979, whose commit since 9f77072 changes notes and the merge script's reading of m, CI took 1548 s, 25.8 minutes, with nothing else running on the machine: the tests 94 s (455 passed), the spec check 1240 s, the faults 136 s, and drc, lvs and pex 29, 33 and 32 s. The spec check kept its 38 items and the faults their 5. The same content took 2572 to 2849 s at dc6bd07 and 72833c8, and the last CI of that content, at 5df95b7, 2776 s.
 - At 9f77072 CI took 1933 s, 32.2 minutes, against 2572 to 2849 s for the same content at dc6bd07 and 72833c8: the tests 86 s (454 passed), the spec check 1605 s, the faults 168 s, and drc, lvs and pex 28, 29 and 28 s. Our bench timings held the other six cores the whole time, so the run was slower than on a quiet machine by an amount we have not measured. The spec check kept its 38 items and the faults their 5.
 - fvc takes CI from 1509 s at b6b2a97 to 2748 s at ac689d5, 45.8 minutes, over the plan's 45-minute hold and under the specification's 60. Of it the tests took 253 s (425 passed), the spec check 2227 s, the faults 204 s, and drc, lvs and pex 32, 22 and 22 s. During the run other simulations of ours ran on the six cores that CI was not pinned to. The spec check grew from 1182 s to 2227 s. fvc_watchdog's five corners come to about 1,050 CPU s if ss_hot and sf_hot cost what tt does and fs_cold what ff_cold does (see Benches), about half the growth on 2 cores. We have not traced the rest.
 - At 72833c8, with nothing else running on the machine, CI took 2849 s, 47.5 minutes: the tests 254 s (430 passed), the spec check 2274 s, the faults 259 s, and drc, lvs and pex 22, 25 and 25 s. The five tests that it adds take about 2 s. At dc6bd07, whose commits since 72833c8 change only notes, it took 2572 s, also alone: the tests 233 s, the spec check 2074 s and the faults 203 s. The same work took 2572 to 2849 s in these runs, so the 2-core figure is known to about 10% only.
@@ -78,7 +80,7 @@ CPU seconds are ngspice's user and system time summed over every run of a bench.
 
 ## Against the plan's budget
 
-The plan's budget gives each bench CPU minutes on one core, with its Simulation economy's levers in place. We ran each bench at tt and ff_cold with `signoff sim signoff/cfc_loop.toml BENCH --corner tt,ff_cold`, on a worktree of 5df95b7 (before) and on main with the changes of 9e7f9bd and 9f77072 (after), and ran every run.sp again under `/usr/bin/time`, four at a time on four cores of their own. The two states ran side by side, and for trim_dac the CI run at 9f77072 held the last two cores, so every core was busy. A trim_dac run took 22 CPU s here against 16 to 20 s side by side on two cores, so these figures are high by up to a third.
+The plan's budget gives each bench CPU minutes on one core, with its Simulation economy's levers in place. We ran each bench at tt and ff_cold with `signoff sim signoff/cfc_loop.toml BENCH --corner tt,ff_cold`, on a worktree of 5df95b7 (before) and on main with the changes of 9e7f9bd and 9f77072 (after), and ran every run.sp again under `/usr/bin/time`, four at a time on four cores of their own. The two states ran side by side, and for trim_dac the CI run at 9f77072 held the last two cores, so every core was busy. A trim_dac run took 22 CPU s here against 15 to 20 s side by side on two cores, so these figures are high by up to a third.
 
 Five corners are estimated as three times tt and twice ff_cold, since ss_hot and sf_hot cost about what tt does and fs_cold what ff_cold does. trim_dac's 40 samples run at tt only, and its tt column holds them.
 
@@ -139,7 +141,7 @@ From 9f77072 trim_dac.sp reads the 64 codes in one dc sweep in Gray order (doc/t
 
 - The 0.00084 LSB at fs_cold is the old bench's rounding. It kept six digits of each current, 0.1 nA once IRP passes 10 uA. The old method printed at full precision reads dnl_greatest_lsb at fs_cold as 1.000086, the new bench 1.000087 and the new sweep at reltol 1e-7 1.000085, where the old bench printed 1.000921.
 - output_change_pct reads a span of about 0.2 nA and idd_off_ua about 2 pA, so both sit at the solver's resolution, far under their limits.
-- A run took 16 to 20 CPU s against 31 to 37 s before, run side by side on two cores at tt, ff_cold and fs_cold. The 40 samples fall back to gmin stepping more often than the corners, 68 times in all, and take 18.7 s a run on average.
+- A run took 15 to 20 CPU s against 31 to 37 s before, the two run side by side on two cores at tt, ff_cold and fs_cold. The 40 samples fall back to gmin stepping more often than the corners, 68 times in all, and take 18.7 s a run on average.
 
 ## Integration settings
 
@@ -155,7 +157,7 @@ We ran fvc_watchdog (merged netlist) and fvc_phases at tt and fs_cold from the r
 - gear at reltol 1e-3 passed fvc_watchdog at tt and fs_cold. Run at all five corners, it stopped at ff_cold on a too-small time step at the IBIAS node, so fvc_watchdog keeps 1e-4.
 - trap at reltol 1e-3 lost RST's first edge at tt in the 12 MHz run, and the EN case that needs it printed nothing.
 - trap at reltol 1e-4 passes both benches at the two corners, but saves 6% on fvc_phases, within the machine's spread, and the plan records trap aborting at ff_cold. We kept gear.
-- The step limit counts for more. Both fvc_phases and trim_steering took their print step (0.5 ns and 0.1 ns) as the largest time step. fvc_phases spends 9.1 of 34.3 CPU s at tt in the 2 us before VCMP's first edge, 4,068 steps where nothing moves. With a limit of 5 ns and 0.5 ns, at all five corners and every at-point (`signoff sim` of both benches before and after), no row's figure moved by more than 0.044 of its margin (xfer_ns of fvc_phases at fs_cold, duty 0.8 and 6 MHz, from 7.838 to 7.918 ns) and the kicks by at most 0.26 mV, 0.0064 of their margin. Those limits are in both decks from 9f77072.
+- The step limit counts for more. Both fvc_phases and trim_steering took their print step (0.5 ns and 0.1 ns) as the largest time step. In fvc_phases at tt, duty 0.2 and 12 MHz, 9.1 of the run's 34.3 CPU s went into the 2 us before VCMP's first edge, 4,068 steps where nothing moves (the run.sp of the study, with rusage after a first transient to 2 us). With a limit of 5 ns and 0.5 ns, at all five corners and every at-point (`signoff sim` of both benches before and after), no row's figure moved by more than 0.044 of its margin (xfer_ns of fvc_phases at fs_cold, duty 0.8 and 6 MHz, from 7.838 to 7.918 ns) and the kicks by at most 0.26 mV, 0.0064 of their margin. Those limits are in both decks from 9f77072.
 
 | fvc_phases row | Worst move, share of margin |
 |---|---|
