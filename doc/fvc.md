@@ -59,7 +59,7 @@ signoff simulates fvc through build/sim/fvc.spice, which `make sim` writes from 
 
 doc/runs.md compares every figure of fvc_watchdog at tt and ss_hot, and IRP at code 32, on both netlists, with the CPU time of each.
 
-The C1 deck's operating point settled with VD50 and RAMP high on the merged netlist, where its nodesets ask for VD50 low, and read 1028.16 fF with the steering pair on C1. A source now holds the divider's Q low, and both netlists read 1023.475 fF, as does Magic's at VD50 low before.
+The C1 deck of benches/fvc_design, filled as make_decks.sh fills it, settled with VD50 and RAMP high on the merged netlist of 1060465's layout, where its nodesets ask for VD50 low, and read 1028.16 fF with the steering pair on C1. A source now holds the divider's Q low (9e7f9bd), and the deck reads 1023.475 fF on both netlists, the AC figure in the table below.
 
 ## C1 and C2
 

@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, nothing else running | 3d4b42b | 2 | 1424 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with the run-time notes, nothing else running | 1e01979 | 2 | 1548 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc's simulation netlist, the trim code sweep, the step limits and the tests in two workers | 9f77072 | 2 | 1933 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, after two commits of notes | dc6bd07 | 2 | 2572 | exit 0, SIGNOFF OPEN |
@@ -27,6 +28,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
+- At 3d4b42b, whose commit since 1e01979 changes notes and a comment, CI took 1424 s, 23.7 minutes, with nothing else running: the tests 87 s (455 passed), the spec check 1140 s, the faults 128 s, and drc, lvs and pex 24, 28 and 27 s. The two quiet runs of the same work differ by 124 s.
 - At 1e01979, whose commit since 9f77072 changes notes and the merge script's reading of m, CI took 1548 s, 25.8 minutes, with nothing else running on the machine: the tests 94 s (455 passed), the spec check 1240 s, the faults 136 s, and drc, lvs and pex 29, 33 and 32 s. The spec check kept its 38 items and the faults their 5. The same content took 2572 to 2849 s at dc6bd07 and 72833c8, and the last CI of that content, at 5df95b7, 2776 s.
 - At 9f77072 CI took 1933 s, 32.2 minutes, against 2572 to 2849 s for the same content at dc6bd07 and 72833c8: the tests 86 s (454 passed), the spec check 1605 s, the faults 168 s, and drc, lvs and pex 28, 29 and 28 s. Our bench timings held the other six cores the whole time, so the run was slower than on a quiet machine by an amount we have not measured. The spec check kept its 38 items and the faults their 5.
 - fvc takes CI from 1509 s at b6b2a97 to 2748 s at ac689d5, 45.8 minutes, over the plan's 45-minute hold and under the specification's 60. Of it the tests took 253 s (425 passed), the spec check 2227 s, the faults 204 s, and drc, lvs and pex 32, 22 and 22 s. During the run other simulations of ours ran on the six cores that CI was not pinned to. The spec check grew from 1182 s to 2227 s. fvc_watchdog's five corners come to about 1,050 CPU s if ss_hot and sf_hot cost what tt does and fs_cold what ff_cold does (see Benches), about half the growth on 2 cores. We have not traced the rest.
@@ -93,9 +95,9 @@ Five corners are estimated as three times tt and twice ff_cold, since ss_hot and
 | fvc_phases, 4.4 to 5.0 us a run | 20 | 168.2 | 73.2 | 214.4 | 103.1 | 15.6 | 7.1 | |
 | trim_dac, 64 codes, three output sweeps, EN low | 45 | 1654.0 | 919.4 | 55.3 | 21.5 | 30.9 | 16.8 | |
 | trim_steering, 0.86 us | 5 | 108.8 | 49.1 | 121.7 | 58.1 | 9.5 | 4.4 | |
-| fvc_phases, trim_dac, trim_steering | 70 | | | | | 56.0 | 28.3 | 12 |
+| fvc_phases, trim_dac, trim_steering | 70 | | | | | 55.9 | 28.3 | 12 |
 | fvc_watchdog, 9.5 us a corner in six transients | 5 | 241.2 | 105.2 | 298.5 | 149.3 | 22.0 | 10.2 | 6 |
-| all benches | 326 | | | | | 82.7 | 43.5 | 28 |
+| all benches | 326 | | | | | 82.6 | 43.5 | 28 |
 
 - The OTA and capacitor benches sit within their line. Most of an ota_dc run is ngspice reading the kit's models.
 - fvc_phases, trim_dac and trim_steering together are 2.4 times their line. trim_dac's 40 samples take 15 of the 28 minutes, 22.4 CPU s each. In a sample we timed, the code sweep took 26 of 31 s: 1,009 points at reltol 1e-5 on Magic's netlist of trim_dac, which keeps every unit apart so that each has its own mismatch draw. Fewer points per code would cut it where Newton still holds: with 8 steps in place of 16 the sweep fell back to gmin stepping at 26 codes at tt.

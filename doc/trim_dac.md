@@ -117,7 +117,7 @@ We ran the run.sp files of the sign-off run at commit 0f2abf6 again on this mach
 | trim_dac, 64 operating points, three output sweeps and EN low | 5 corners and 40 samples | 25 to 26 | about 1150 |
 | trim_steering, 0.86 us with fvc_phases | 5 corners | 74 to 90 | about 400 |
 
-- The 64 codes take one ngspice run for each corner and sample. Until 9e7f9bd each code was an operating point of its own, started at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s. The code sweep that replaced them halves the run again (doc/runs.md).
+- The 64 codes take one ngspice run for each corner and sample. Before 9f77072 each code was an operating point of its own, started at gmin stepping (`noopiter`), which halved the run at tt on the schematic, from 34 to 15 s. The code sweep that replaced them halves the run again (doc/runs.md).
 - In a plain sweep of the codes in binary order, 62 of the 63 codes failed Newton and fell back to gmin stepping. In Gray order with a rising bit in even steps, up to 18 did at the cold corners, near the trim inverter's threshold. A rising bit now climbs from 30% to 60% of VDD in steps of 3%, and a falling bit drops in one step. Over the five corners and 40 samples, 71 of the 2,835 moves from one code to the next still fall back, at most 4 in one run.
 - The whole sign-off run at commit 0f2abf6 took 480 s of wall time and 2597 CPU s on 8 cores.
 
