@@ -66,3 +66,13 @@ def test_cases_refuse_a_missing_netlist(tmp_path):
     code, figures = run_cases(tmp_path, tmp_path / "none.spice", tmp_path / "none.spice")
     assert code != 0
     assert not figures
+
+
+def test_cases_fail_when_a_simulation_fails(tmp_path):
+    # The drivers are there, so the script's own checks pass, and ngspice then finds no fvc_phases.
+    trim_dac, _ = netlists()
+    empty = tmp_path / "no_phases.spice"
+    empty.write_text("* no fvc_phases in this file\n")
+    code, figures = run_cases(tmp_path / "run", trim_dac, empty)
+    assert code != 0
+    assert not figures

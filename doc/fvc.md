@@ -52,7 +52,7 @@ The cell is 264.3 x 229.0 um, as `make gds` writes it at 1060465. Every matched 
 
 signoff simulates fvc through build/sim/fvc.spice, which `make sim` writes from Magic's extraction. tayprim/sim_netlist.py merges MOS devices that share their model, all four nets and every parameter into one device with m = N, and drops MOS whose four terminals sit on one net. A copy with source and drain swapped joins only where its as equals its ad and its ps its pd. Every capacitor, MIM unit and other line stays as Magic wrote it. The kit's sg13_hv_nmos and sg13_hv_pmos pass m to PSP's mult, so a merged device draws exactly the current of its copies.
 
-- On the layout of 1060465 the extraction's 458 MOS become 223, and 36 dummies with all four terminals on one net are dropped. signoff's lvs matches the netlist to the schematic (433 devices after its own merging) and its pex reads 7239.5 fF of wiring, all of Magic's.
+- In the CI run at 3d4b42b, on the layout of 1060465, `make sim` turned the extraction's 458 MOS into 223 and dropped 36 dummies with all four terminals on one net. signoff's lvs matched the netlist to the schematic (433 devices after its own merging, from `signoff run --only lvs,pex` at 9e7f9bd) and its pex read 7239.5 fF of wiring, all of Magic's.
 - Only fvc takes it, since no mismatch sample runs on fvc. Merged copies would share one random draw. trim_dac and fvc_phases keep Magic's netlist.
 - `signoff extract` gives a cell's own netlist once its extracted key is set, so `make sim` reads Magic's from a copy of signoff/cfc_loop.toml without that key, in build/sim/magic.
 - tests/test_sim_netlist.py holds the merging rules on a cell of our own (tests/cases/sim_netlist), each copy that differs in one net, the bulk, w, l, ng, an area or the model, a swapped pair with unequal areas or perimeters, a count carried in m, a dummy and the capacitors, and runs both forms of the cell in ngspice for the same current. A garbled device or parameter, a netlist without MOS and a missing file fail.
