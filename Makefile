@@ -16,7 +16,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 SIMULATED := fvc
 SIM_NETLISTS := $(SIMULATED:%=build/sim/%.spice)
 
-.PHONY: all setup tools netlists gds sim test guard signoff clean
+.PHONY: all setup tools netlists gds sim test guard signoff transfer_study transfer_sweep clean
 
 all: netlists gds sim
 
@@ -79,6 +79,30 @@ guard: $(GUARDED:%=build/gds/%.gds)
 
 signoff: all
 	signoff run signoff/cfc_loop.toml
+
+# STUDIES OUTSIDE CI
+# fvc_transfer with its own parameters set to STUDY_SETTINGS, at STUDY_CORNERS, one core each, in build/STUDY.
+# A given .param would not override the bench's own, so the study runs a copy of the deck with its parameter
+# line replaced, through a copy of the configuration.
+STUDY ?= transfer_study
+STUDY_SETTINGS ?= periods=4 sweep=0 fixed_code=-1 preset_error=0
+STUDY_CORNERS ?= tt ss_hot ff_cold sf_hot fs_cold
+transfer_study: all
+	@mkdir -p build/$(STUDY)
+	sed 's/ periods=4 sweep=0 fixed_code=-1 preset_error=0$$/ $(STUDY_SETTINGS)/' benches/fvc_transfer.sp \
+	  > build/$(STUDY)/fvc_transfer.sp
+	grep -q ' $(STUDY_SETTINGS)$$' build/$(STUDY)/fvc_transfer.sp
+	sed 's|benches/fvc_transfer.sp|build/$(STUDY)/fvc_transfer.sp|' signoff/cfc_loop.toml > build/$(STUDY)/cfc_loop.toml
+	for corner in $(STUDY_CORNERS); do \
+	  signoff sim build/$(STUDY)/cfc_loop.toml fvc_transfer --corner $$corner --samples 0 -j 1 \
+	    --out build/$(STUDY)/$$corner > build/$(STUDY)/$$corner.out 2>&1 & \
+	done; wait
+
+# from 6 to 12 MHz in 0.5 MHz steps, each run read over its 24th VD50 period
+transfer_sweep:
+	$(MAKE) transfer_study STUDY=transfer_sweep STUDY_SETTINGS="periods=24 sweep=1 fixed_code=-1 preset_error=0"
+	$(PYTHON) -m tayprim.transfer_sweep build/transfer_sweep $(STUDY_CORNERS) \
+	  --table doc/fvc_transfer_sweep.md --plot doc/fvc_transfer_sweep.svg
 
 clean:
 	rm -rf build

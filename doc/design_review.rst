@@ -271,13 +271,13 @@ The review of the converter assembly found C1 to C4 before fvc was drawn. fvc (d
      - What covers it here
    * - C1
      - An operating point without a VD50 edge reads as an expired watchdog and precharges C2, and the divider may settle with RAMP high.
-     - benches/fvc_watchdog.sp presets C1, C2, the divider's latches and the running watchdog timer with .ic. The transfer bench and its settle check wait on ``cfc_loop:spec:vpk_accuracy``.
+     - benches/fvc_watchdog.sp and benches/fvc_transfer.sp preset C1, C2, the divider's latches and the running watchdog timer with .ic. fvc_transfer reads the fourth VD50 period and gives no figure unless the third and fourth agree within 0.05%, and its stand-in tests hold that check just past the limit (doc/fvc_transfer.md). On the drawn cell the check refuses every corner, because IRP drifts for microseconds whatever the presets, so ``cfc_loop:spec:vpk_accuracy`` stays open. The twelve-period run at tt started with C2 10% off is ``miss:case:transfer_preset_c2``.
    * - C2
      - Bias lines driven from fixed voltages lose IBIAS's 5% and follow the PMOS threshold.
-     - fvc's IBIAS port feeds trim_dac's diode, and its bench draws 1 uA times ibias_scale out of the pin. No bias line of the bench is driven from a voltage.
+     - fvc's IBIAS port feeds trim_dac's diode, and fvc_watchdog and fvc_transfer draw 1 uA times ibias_scale out of the pin. No bias line of either bench is driven from a voltage. The check against loop_lock's code waits on ``cfc_loop:spec:trim_reach``.
    * - C3
      - The fvc benches take 8 to 13 CPU minutes, not 3.
-     - The watchdog runs stop once VPK passes 1.5 V, and doc/runs.md gives each run's CPU time at tt and ff_cold, 151 and 300 s for the six, against the plan's 6 CPU minutes for the bench's five corners. The transfer bench waits on ``cfc_loop:spec:vpk_accuracy``.
+     - The watchdog runs stop once VPK passes 1.5 V, and fvc_transfer takes its code from two search runs and a confirming pair. doc/runs.md gives both benches' CPU at tt and ff_cold against the plan's lines of 6 and 16 CPU minutes.
    * - C4
      - EN low with XFER left high closes a path from VDD to VSS through three switches.
      - fvc_phases holds XFER low with EN low, and our rows ``watchdog_en_vpk`` and ``watchdog_en_current`` hold VPK within 50 mV of VDD and IDD less IBIAS under 0.1 uA, with EN falling mid-XFER and mid-RST, met at all five corners in the sign-off run at 6854a18.
@@ -343,7 +343,7 @@ The plan's design review, in its section on the whole block and the loop benches
      - What covers it here
    * - B1
      - VPK follows a/F - b with b near 81 mV. Trimmed at 9.5 MHz it reads +3.5% at 6 MHz and -2.5% at 12 MHz. The transient's best code is 49 at tt, and code 63 leaves ss_hot and sf_hot short.
-     - ``cfc_loop:spec:vpk_accuracy``, ``cfc_loop:spec:trim_reach`` and ``cfc_loop:spec:trim_margin``. V1 and V2 above are two of b's parts.
+     - ``cfc_loop:spec:vpk_accuracy``, ``cfc_loop:spec:trim_reach``, ``cfc_loop:spec:trim_margin`` and our ``cfc_loop:spec:transfer_code_margin``. V1 and V2 above are two of b's parts. benches/fvc_transfer.sp gives no figure yet, because IRP drifts for microseconds and no corner settles within four VD50 periods. Its runs of 24 periods and the decks of benches/transfer_design put b at 57 to 78 mV, most of it at the steering crossings and in the transfer (doc/fvc_transfer.md).
    * - B2
      - The merged fvc and the block cost 19 to 100 CPU s per simulated microsecond, so the plan's loop benches would take about 150 CPU minutes.
      - doc/runs.md gives fvc_watchdog's CPU at tt and ff_cold beside its budget line. The loop benches are not built.

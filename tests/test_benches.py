@@ -307,3 +307,110 @@ def test_watchdog_bench_gives_no_force_time_when_vpk_is_not_forced(tmp_path, sta
 def test_watchdog_bench_gives_no_en_figures_without_a_transfer(tmp_path):
     figures = run_bench("fvc_watchdog.sp", "watchdog_no_transfer.sp", TYPICAL, tmp_path)
     assert not {"vpk_drop_mv", "idd_off_ua"} & figures.keys()
+
+
+# TRANSFER BENCH
+
+TRANSFER_FIGURES = {"code", "code_margin", "vpk_9p5mhz_v", "vpk_error_pct", "vpk_error_signed_pct"}
+
+
+def error_pct(estimate, code):
+    # VPK at a code against the target, for a stand-in whose target sits at estimate: IRP = 6 uA + 62.5 nA x code.
+    return ((6e-6 + 62.5e-9 * code) / (6e-6 + 62.5e-9 * estimate) - 1) * 100
+
+
+@pytest.mark.parametrize("stand_in, estimate, code", [("transfer_below_code.sp", 39.9, 40),
+                                                      ("transfer_above_code.sp", 40.1, 40),
+                                                      ("transfer_past_half.sp", 40.6, 41)])
+def test_transfer_code_is_the_nearer_of_the_pair(tmp_path, stand_in, estimate, code):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code_estimate"] == pytest.approx(estimate, abs=0.001)
+    assert figures["code"] == code
+    assert figures["error_9p5mhz_pct"] == pytest.approx(error_pct(estimate, code), abs=1e-4)
+    assert figures["vpk_9p5mhz_v"] == pytest.approx(0.842105 * (1 + error_pct(estimate, code) / 100), abs=1e-6)
+
+
+@pytest.mark.parametrize("stand_in, code", [("transfer_below_range.sp", 0), ("transfer_above_range.sp", 63)])
+def test_transfer_code_at_either_end_has_no_margin(tmp_path, stand_in, code):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code"] == code
+    assert figures["code_margin"] == 0
+
+
+@pytest.mark.parametrize("stand_in, code, margin", [("transfer_margin_7_low.sp", 7, 7),
+                                                    ("transfer_margin_8_low.sp", 8, 8),
+                                                    ("transfer_margin_8_high.sp", 55, 8),
+                                                    ("transfer_margin_7_high.sp", 56, 7)])
+def test_transfer_margin_counts_from_the_nearer_end(tmp_path, stand_in, code, margin):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code"] == code
+    assert figures["code_margin"] == margin
+
+
+@pytest.mark.parametrize(
+    "stand_in, errors, worst",
+    [
+        ("transfer_worst_12mhz.sp", (2.0, 0.0, -3.01), -3.01),
+        ("transfer_worst_6mhz.sp", (3.01, 0.0, -2.0), 3.01),
+        # code 32 for a target at 32.45, then 0.2% and 0.3% up at 6 and 12 MHz
+        ("transfer_worst_9p5mhz.sp", (-0.1510, -0.3503, -0.0514), -0.3503),
+    ],
+)
+def test_transfer_error_takes_the_worst_frequency_with_its_sign(tmp_path, stand_in, errors, worst):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code"] == 32
+    assert figures["error_6mhz_pct"] == pytest.approx(errors[0], abs=1e-3)
+    assert figures["error_9p5mhz_pct"] == pytest.approx(errors[1], abs=1e-3)
+    assert figures["error_12mhz_pct"] == pytest.approx(errors[2], abs=1e-3)
+    assert figures["vpk_error_signed_pct"] == pytest.approx(worst, abs=1e-3)
+    assert figures["vpk_error_pct"] == pytest.approx(abs(worst), abs=1e-3)
+
+
+@pytest.mark.parametrize("stand_in", ["transfer_unsettled_pair.sp", "transfer_unsettled_low.sp",
+                                      "transfer_unsettled_high.sp"])
+def test_transfer_gives_no_code_when_either_of_the_pair_has_not_settled(tmp_path, stand_in):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["settle_code_pct"] == pytest.approx(0.051, abs=0.0005)
+    assert not TRANSFER_FIGURES & figures.keys()
+
+
+def test_transfer_gives_the_code_when_the_pair_has_settled(tmp_path):
+    figures = run_bench("fvc_transfer.sp", "transfer_settled_pair.sp", TYPICAL, tmp_path)
+    assert figures["settle_code_pct"] == pytest.approx(0.049, abs=0.0005)
+    assert figures["code"] == 32
+    assert figures["vpk_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("stand_in, settles", [("transfer_unsettled_6mhz.sp", (0.051, 0.0)),
+                                               ("transfer_unsettled_12mhz.sp", (0.0, 0.051))])
+def test_transfer_gives_no_error_when_6_or_12_mhz_has_not_settled(tmp_path, stand_in, settles):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert figures["code"] == 32
+    assert figures["settle_6mhz_pct"] == pytest.approx(settles[0], abs=0.0005)
+    assert figures["settle_12mhz_pct"] == pytest.approx(settles[1], abs=0.0005)
+    assert not {"vpk_error_pct", "vpk_error_signed_pct", "vpk_6mhz_v", "vpk_12mhz_v"} & figures.keys()
+
+
+def test_transfer_search_finds_the_code_before_its_runs_settle(tmp_path):
+    figures = run_bench("fvc_transfer.sp", "transfer_slow_search.sp", TYPICAL, tmp_path)
+    assert figures["code_estimate"] == pytest.approx(44.3, abs=0.01)
+    assert figures["code"] == 44
+
+
+def test_transfer_pair_moves_to_the_target(tmp_path):
+    figures = run_bench("fvc_transfer.sp", "transfer_bowed.sp", TYPICAL, tmp_path)
+    assert figures["code_estimate"] == pytest.approx(22.99, abs=0.01)
+    assert figures["code"] == 24
+
+
+@pytest.mark.parametrize("stand_in", ["transfer_bowed_far.sp", "transfer_falling.sp"])
+def test_transfer_gives_no_code_without_a_crossing_near_the_search(tmp_path, stand_in):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert not TRANSFER_FIGURES & figures.keys()
+
+
+@pytest.mark.parametrize("stand_in", ["transfer_no_ramp.sp", "wrong_name.sp"])
+def test_transfer_gives_no_figure_without_a_working_cell(tmp_path, stand_in):
+    figures = run_bench("fvc_transfer.sp", stand_in, TYPICAL, tmp_path)
+    assert not TRANSFER_FIGURES & figures.keys()
+    assert "settle_code_pct" not in figures

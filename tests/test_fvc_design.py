@@ -1,31 +1,19 @@
-import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from design_decks import run_template
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "benches" / "fvc_design"
 CASES = ROOT / "tests" / "cases" / "fvc_design"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 TYPICAL = {"MOSCORNER": "mos_tt", "CAPCORNER": "cap_typ", "TEMPVAL": "27", "SCALEVAL": "1.0", "SEP": "_"}
 
 
 def run_deck(template, netlist, folder):
-    # Filled in as make_decks.sh fills it, with the kit's .spiceinit beside it.
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    text = (DESIGN / f"{template}_template.cir").read_text()
-    for key, value in {**TYPICAL, "NETLIST": str(netlist)}.items():
-        text = text.replace(key, value)
-    (folder / "deck.cir").write_text(text)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    _, figures = run_template(DESIGN / f"{template}_template.cir", {**TYPICAL, "NETLIST": str(netlist)}, folder)
+    return figures
 
 
 # STALL DECK

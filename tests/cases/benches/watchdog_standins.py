@@ -41,7 +41,9 @@ rqn QN VSS 1meg
 xdivider VSS divider
 xwatchdog_low VSS watchdog_timer
 .ends
-.subckt divider VSS
+"""
+# The nets that the converter benches preset, and their loads.
+PRESET_NETS = """.subckt divider VSS
 rmaster MASTER VSS 1meg
 rmaster_b MASTER_B VSS 1meg
 rmaster_hold MASTER_HOLD VSS 1meg
@@ -89,7 +91,7 @@ CASES = {
 def write(folder):
     for name, (title, changes) in CASES.items():
         values = {**LIMITS_A, **changes}
-        (folder / name).write_text(HEAD.format(title=title, **values))
+        (folder / name).write_text(HEAD.format(title=title, **values) + PRESET_NETS)
 
 
 if __name__ == "__main__":

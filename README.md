@@ -15,7 +15,7 @@ We prove the library with one block, cfc_loop, the clockless frequency-control l
 | hv_delay_gap, hv_delay_transfer, hv_delay_reset, hv_delay_watchdog | one current-starved delay cell in four sizes | drawn; drc and lvs clean |
 | fvc_phases | the converter's divider, phase generator and watchdog timers | drawn; our eight timing rows met on the extracted cell |
 | trim_dac | the ramp current IRP: 6 uA plus a 6-bit binary trim in 62.5 nA steps, the steering pair as its cascode with a low-crossing driver, the block's IBIAS diode and the bias copies for fvc_phases and cfc_ota | drawn; our trim, steering and copy rows met on the extracted cell |
-| fvc | the converter: fvc_phases, trim_dac and fvc_caps with the transfer gate, the reset of C1 and the precharge of C2 | drawn; the watchdog row and our EN and 2 MHz rows met on the extracted cell |
+| fvc | the converter: fvc_phases, trim_dac and fvc_caps with the transfer gate, the reset of C1 and the precharge of C2 | drawn; the watchdog row and our EN and 2 MHz rows met on the extracted cell. Its transfer bench gives no figure yet, since IRP does not settle within four VD50 periods |
 | cfc_loop | the whole block | on signoff/pending |
 
 ## Set-up
@@ -29,6 +29,8 @@ Required tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice`, `
 
 `.ci/run` runs both, with the guard-ring check between them, and prints `signoff/pending`.
 
+Outside CI, `make transfer_sweep` runs fvc_transfer from 6 to 12 MHz at the five corners, one core each for about an hour, and writes doc/fvc_transfer_sweep.md and its plot. `make transfer_study` runs the same bench with other settings of its own parameters (doc/fvc_transfer.md).
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`, which lists every row, cell, fault and view not built or not met yet.
 
 ## Layout
@@ -38,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | tayprim/ | the library |
 | layout/ | one generator script per cell |
 | xschem/ | schematics, symbols, xschemrc |
-| benches/ | ngspice decks that signoff runs, benches/ota_design, benches/phases_design, benches/trim_design and benches/fvc_design (design decks) and benches/caps_design (the capacitor mismatch study) |
+| benches/ | ngspice decks that signoff runs, benches/ota_design, benches/phases_design, benches/trim_design, benches/fvc_design and benches/transfer_design (design decks) and benches/caps_design (the capacitor mismatch study) |
 | signoff/ | cfc_loop.toml, the locked limits, pending |
 | doc/ | design notes and run records |
 | tests/ | pytest; tests/cases for inputs we write (stand-in cells for the benches among them), tests/faults for planted faults |
@@ -55,5 +57,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/cfc_loop.toml` is s
 | doc/fvc_phases.md | the HV logic cells, the phase generator, the block's bias plan, the timing bench and the supply current |
 | doc/trim_dac.md | the IRP source and its trim, the steering pair, the bias copies, their benches, cross-checks and the start after EN |
 | doc/fvc.md | the converter cell: ports, switches, EN, layout, the C1 and C2 nets, the stall and EN-rising cases and the watchdog bench |
+| doc/fvc_transfer.md | the transfer bench, its code search and settle check, VPK from 6 to 12 MHz, the error budget and the cross-check |
 | doc/design_review.rst | the plan's review findings and what covers each one here |
 | doc/runs.md | CI, sign-off and bench times |

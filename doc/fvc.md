@@ -75,7 +75,7 @@ From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layou
 
 - fvc_caps took the switches' junctions as 26 fF, and the whole C1 net comes out 2.3% above the 1.00 pF aim. Of its wiring, 50.1 fF is the array's own and 47.5 fF the converter's, most of it the TopMetal2 line round the array.
 - From trim_dac's IRP at codes 0 and 63 in the sign-off run at 0f2abf6, and C1 moved by the array's MIM at each cap corner (doc/fvc_caps.md), a DC estimate puts the best code at 9.5 MHz at 34.9 at tt, 54.1 at ss_hot and sf_hot and 17.6 at ff_cold and fs_cold, 8.9 codes from the top end. On that estimate the unit kept its size.
-- The estimate does not hold in a transient. The plan's review of the whole block ran the extracted fvc of ac689d5 at 9.5 MHz and read the best code at tt as 49, and VPK at code 63 as 0.809 V at ss_hot and 0.813 V at sf_hot, under 0.842 V. VPK loses a fixed part near 81 mV that the DC estimate leaves out (doc/design_review.rst, B1). Until a transient of our own gives the codes, `cfc_loop:spec:trim_reach` and `cfc_loop:spec:trim_margin` stay on signoff/pending, and the unit's size with them.
+- The estimate does not hold in a transient. The plan's review of the whole block ran the extracted fvc of ac689d5 at 9.5 MHz and read the best code at tt as 49, and VPK at code 63 as 0.809 V at ss_hot and 0.813 V at sf_hot, under 0.842 V. VPK loses a fixed part near 81 mV that the DC estimate leaves out (doc/design_review.rst, B1). Our transfer bench gives no code yet, because IRP does not settle within four VD50 periods, and its runs of 24 periods put the code at TTCODE at tt and beyond 63 at ss_hot and sf_hot (doc/fvc_transfer.md). `cfc_loop:spec:trim_reach` and `cfc_loop:spec:trim_margin` stay on signoff/pending, and the unit's size with them.
 - Couplings of the switching nets: C1 to RST 2.72 fF, XFER_B 1.62 fF and XFER 1.09 fF. VPK to XFER 2.31 fF and to XFER_B 0.13 fF. C1 to VPK 0.83 fF, of which 0.13 fF is the array's.
 
 ## After a stall and after EN rises
@@ -95,7 +95,11 @@ Two disturbances leave IRP's mirror gate, IBIAS, far from its DC point for micro
 - Cross-checks. The design review's own decks, written apart from ours and not kept, read IBIAS_OTA at 10.4 uA 50 ns and 2.3 uA 1 us after EN with a dip of 198 mV at tt, as ours do, and the first ramp after the stall 54% steeper than a clean ramp of 7.61 V/us, where ours reads 11.79 V/us, 55% steeper than that ramp. By hand, IRP at code 32 (8.0039 uA in the sign-off run at 0f2abf6) over C1's 1023.5 fF gives 7.82 V/us, and the ramp before the stall reads 3.4% under it, of which the review's B1 explains 1.9% as the array's gate pulled by SUM.
 - Neither binding row sees these yet. VCMP is silent for about 9 us after EN in the plan's start bench, and the watchdog bench stops each stalled run once VPK passes 1.5 V.
 
-## Sign-off bench
+## Sign-off benches
+
+benches/fvc_transfer.sp, the trim code and VPK from 6 to 12 MHz, has a note of its own, doc/fvc_transfer.md.
+
+### The watchdog bench
 
 benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBIAS drawn out of its pin with a source of 1 uA times ibias_scale, and IBIAS_OTA into a stand-in of cfc_ota's IBIAS diode, four kit units of 1 um x 2 x 10 um. Every run presets C1 at 0 V, C2 at 0.842 V x 9.5 MHz / F (at most 2.5 V), the divider's latches with VD50 low and the watchdog timer that runs while VD50 is low, with .ic (design review C1).
 
@@ -109,7 +113,7 @@ benches/fvc_watchdog.sp runs the extracted fvc at the five corners, code 32, IBI
 - Each EN run stops VCMP low in a low half at least 0.5 us after EN falls, as a comparator does while the block is off, and reads IDD over 0.3 to 0.5 us after EN falls with VCMP still running, for idd_clocked_*_ua.
 - tests/test_benches.py runs the bench on stand-ins (tests/cases/benches/watchdog_*.sp, written by watchdog_standins.py): each worse-of-two in both orders just past its limit, the flag both ways, and a missing cell, a VPK that never passes 1.5 V and a converter without XFER, which give no figure.
 
-### Results
+#### Results
 
 The sign-off run at 6854a18 (`signoff run signoff/cfc_loop.toml`, 8 cores) on the extracted fvc. Every row was met at every corner. The CI run on a fresh clone of ac689d5, pinned to 2 cores, gave the same figures to the digits shown. So did the CI run at 1e01979 on the simulation netlist.
 

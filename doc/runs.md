@@ -103,6 +103,24 @@ Five corners are estimated as three times tt and twice ff_cold, since ss_hot and
 - fvc_phases, trim_dac and trim_steering together are 2.4 times their line. trim_dac's 40 samples take 15 of the 28 minutes, 22.4 CPU s each. In a sample we timed, the code sweep took 26 of 31 s: 1,009 points at reltol 1e-5 on Magic's netlist of trim_dac, which keeps every unit apart so that each has its own mismatch draw. Fewer points per code would cut it where Newton still holds: with 8 steps in place of 16 the sweep fell back to gmin stepping at 26 codes at tt.
 - fvc_watchdog is 1.7 times its line, with the merged netlist. Its six runs simulate 9.5 us a corner, of which the 2 MHz run takes 4 us to read WATCHDOG over eight periods, and the forced runs last until VPK passes 1.5 V. The cost goes with the edges (the fvc_watchdog table above), so what would cut it is fewer VCMP periods in the 12 MHz and EN runs. A looser reltol stopped at ff_cold (Integration settings below).
 
+## fvc_transfer
+
+We ran the bench at each corner with `signoff sim signoff/cfc_loop.toml fvc_transfer --corner CORNER --samples 0 -j 1` on the simulation netlist of fvc from the layout of 1060465, with the deck as committed in this issue, under `/usr/bin/time`, three corners at a time. Five 24-period studies of ours ran on the other cores, so the figures may be high by up to a third, as for the budget table above.
+
+| Corner | Runs | CPU s | Why it stopped |
+|---|---|---|---|
+| tt | 5 | 183.7 | the confirming pair had not settled |
+| ss_hot | 4 | 133.7 | the confirming pair had not settled |
+| ff_cold | 6 | 245.8 | the confirming pair moved three times |
+| sf_hot | 4 | 112.0 | the confirming pair had not settled |
+| fs_cold | 6 | 204.1 | the confirming pair had not settled |
+| five corners | 25 | 879.3, 14.7 CPU minutes | |
+
+- The plan's line is 16 CPU minutes for five runs of about 50 VCMP periods. Each transient holds 8.25 VCMP periods and takes 36.7 CPU s on average at tt and 41.0 s at ff_cold, 4.5 and 5.0 s a period.
+- On the drawn cell no corner reaches the runs at 6 and 12 MHz, so the figure above is short of what a converter that settles would cost. Two runs more a corner, at the corner's average cost a run, give about 20 CPU minutes for the five corners, 1.3 times the line.
+- The pair's moves cost most. At ff_cold and fs_cold the search's line missed by two and three codes, because its unsettled readings drift as well as close on the target (doc/fvc_transfer.md), and each move is a run. Once IRP settles within four periods the search should land within a code, and five runs a corner of about 8 VCMP periods would sit near the line.
+- The same runs before vntol, rshunt and KLU were added took 1078 CPU s for the five corners on a machine as busy, and every corner ran the same codes in the same order. We have not timed the three settings apart.
+
 ## Simulation netlist of fvc
 
 We ran fvc_watchdog at tt and ss_hot on both netlists of the layout of 1060465, with the code of 9e7f9bd: `signoff sim signoff/cfc_loop.toml fvc_watchdog --corner tt,ss_hot` on ours, and the same with build/sim/magic/cfc_loop.toml on Magic's. Figures are from each run's log. CPU is each run.sp run again under `/usr/bin/time`, pinned to a core of its own, three such runs at a time while two helpers' simulations held five other cores.
