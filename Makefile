@@ -83,7 +83,7 @@ signoff: all
 # STUDIES OUTSIDE CI
 # fvc_transfer with its own parameters set to STUDY_SETTINGS, at STUDY_CORNERS, one core each, in build/STUDY.
 # A given .param would not override the bench's own, so the study runs a copy of the deck with its parameter
-# line replaced, through a copy of the configuration.
+# line replaced, through a copy of the configuration that allows a run four hours.
 STUDY ?= transfer_study
 STUDY_SETTINGS ?= periods=4 sweep=0 fixed_code=-1 preset_error=0
 STUDY_CORNERS ?= tt ss_hot ff_cold sf_hot fs_cold
@@ -92,7 +92,9 @@ transfer_study: all
 	sed 's/ periods=4 sweep=0 fixed_code=-1 preset_error=0$$/ $(STUDY_SETTINGS)/' benches/fvc_transfer.sp \
 	  > build/$(STUDY)/fvc_transfer.sp
 	grep -q ' $(STUDY_SETTINGS)$$' build/$(STUDY)/fvc_transfer.sp
-	sed 's|benches/fvc_transfer.sp|build/$(STUDY)/fvc_transfer.sp|' signoff/cfc_loop.toml > build/$(STUDY)/cfc_loop.toml
+	sed 's|^deck = "benches/fvc_transfer.sp"$$|deck = "build/$(STUDY)/fvc_transfer.sp"\nminutes = 240|' signoff/cfc_loop.toml \
+	  > build/$(STUDY)/cfc_loop.toml
+	grep -q '^minutes = 240$$' build/$(STUDY)/cfc_loop.toml
 	for corner in $(STUDY_CORNERS); do \
 	  signoff sim build/$(STUDY)/cfc_loop.toml fvc_transfer --corner $$corner --samples 0 -j 1 \
 	    --out build/$(STUDY)/$$corner > build/$(STUDY)/$$corner.out 2>&1 & \

@@ -1,8 +1,8 @@
 * fvc's transfer: the trim code that puts VPK at 8 uA/(1 pF x 9.5 MHz), then VPK at 6, 9.5 and 12 MHz at that code
 * STIMULUS
 * Every run presets C1 at 0 V, C2 at 8 uA/(1 pF x F), the divider's latches with VD50 low and the watchdog timer
-* that runs while VD50 is low (design review C1). VCMP's first rising edge starts the first ramp, and a run
-* reads VPK over its last two of periods VD50 periods.
+* that runs while VD50 is low (design review C1). VCMP's first rising edge starts the first ramp. A run holds
+* periods VD50 periods and reads VPK over the last two.
 * Outside CI, sweep = 1 reads VPK from 6 to 12 MHz in steps of 0.5 MHz, fixed_code skips the search, and
 * preset_error starts C2 that fraction away from its preset.
 .param fcmp=9.5e6 code=32 first_edge=20n periods=4 sweep=0 fixed_code=-1 preset_error=0
@@ -71,7 +71,8 @@ end
 let vpk_of = frequencies*0
 let settle_of = frequencies*0
 let frequency_index = 0
-* stage 0 and 1: the search runs; 2: the confirming pair; 3: the frequencies at the code; 4: done; -1: no code
+* Stages 0 and 1 are the search runs, 2 the confirming pair, 3 the frequencies at the code and 4 the end.
+* Stage -1 ends the bench without a code.
 let stage = 0
 if code_given >= 0
   let stage = 3

@@ -53,9 +53,9 @@ def worst(points):
 def table(corners):
     names = list(corners)
     lines = ["# fvc_transfer from 6 to 12 MHz", "",
-             "Written by tayprim/transfer_sweep.py from the runs of `make transfer_sweep`. Each figure is VPK's error",
-             "in % against 8 uA/(1 pF x F), read over a run's 24th VD50 period at the corner's code. A star marks a",
-             f"run whose last two periods differ by more than {SETTLE_LIMIT_PCT}%.", "",
+             "Written by tayprim/transfer_sweep.py from fvc_transfer's sweep runs, which doc/fvc_transfer.md names.",
+             "Each figure is VPK's error in % against 8 uA/(1 pF x F), read over a run's last VD50 period at the",
+             f"corner's code. A star marks a run whose last two periods differ by more than {SETTLE_LIMIT_PCT}%.", "",
              "| MHz | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for mhz in FREQUENCIES_MHZ:
         cells = []
@@ -95,7 +95,8 @@ def plot(corners):
 
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif"'
              ' font-size="12">',
-             "<!-- Written by tayprim/transfer_sweep.py from the runs of make transfer_sweep. -->",
+             "<!-- Written by tayprim/transfer_sweep.py from fvc_transfer's sweep runs,"
+             " which doc/fvc_transfer.md names. -->",
              f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}"'
              ' fill="none" stroke="black"/>']
     for mhz in range(6, 13):

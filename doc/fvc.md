@@ -75,7 +75,7 @@ From benches/fvc_design at 1a0760c on `signoff extract`'s fvc of 1060465's layou
 
 - fvc_caps took the switches' junctions as 26 fF, and the whole C1 net comes out 2.3% above the 1.00 pF aim. Of its wiring, 50.1 fF is the array's own and 47.5 fF the converter's, most of it the TopMetal2 line round the array.
 - From trim_dac's IRP at codes 0 and 63 in the sign-off run at 0f2abf6, and C1 moved by the array's MIM at each cap corner (doc/fvc_caps.md), a DC estimate puts the best code at 9.5 MHz at 34.9 at tt, 54.1 at ss_hot and sf_hot and 17.6 at ff_cold and fs_cold, 8.9 codes from the top end. On that estimate the unit kept its size.
-- The estimate does not hold in a transient. The plan's review of the whole block ran the extracted fvc of ac689d5 at 9.5 MHz and read the best code at tt as 49, and VPK at code 63 as 0.809 V at ss_hot and 0.813 V at sf_hot, under 0.842 V. VPK loses a fixed part near 81 mV that the DC estimate leaves out (doc/design_review.rst, B1). Our transfer bench gives no code yet, because IRP does not settle within four VD50 periods, and its runs of 24 periods put the code at TTCODE at tt and beyond 63 at ss_hot and sf_hot (doc/fvc_transfer.md). `cfc_loop:spec:trim_reach` and `cfc_loop:spec:trim_margin` stay on signoff/pending, and the unit's size with them.
+- The estimate does not hold in a transient. The plan's review of the whole block ran the extracted fvc of ac689d5 at 9.5 MHz and read the best code at tt as 49, and VPK at code 63 as 0.809 V at ss_hot and 0.813 V at sf_hot, under 0.842 V. VPK loses a fixed part near 81 mV that the DC estimate leaves out (doc/design_review.rst, B1). Our transfer bench gives no code yet, because IRP does not settle within four VD50 periods, and its runs of 24 periods put the code at 46 at tt, 23 at ff_cold and fs_cold and beyond 63 at ss_hot and sf_hot (doc/fvc_transfer.md). `cfc_loop:spec:trim_reach` and `cfc_loop:spec:trim_margin` stay on signoff/pending, and the unit's size with them.
 - Couplings of the switching nets: C1 to RST 2.72 fF, XFER_B 1.62 fF and XFER 1.09 fF. VPK to XFER 2.31 fF and to XFER_B 0.13 fF. C1 to VPK 0.83 fF, of which 0.13 fF is the array's.
 
 ## After a stall and after EN rises

@@ -6,6 +6,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 
 | Run | Commit | Cores | Seconds | Verdict |
 |---|---|---|---|---|
+| `bash .ci/run` with CI=true and an empty HOME, whole, with fvc_transfer, while five 24-period studies ran on other cores | 2058d55 | 2 | 2070 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, nothing else running | 3d4b42b | 2 | 1424 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with the run-time notes, nothing else running | 1e01979 | 2 | 1548 | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` with CI=true and an empty HOME, whole, with fvc's simulation netlist, the trim code sweep, the step limits and the tests in two workers | 9f77072 | 2 | 1933 | exit 0, SIGNOFF OPEN |
@@ -28,6 +29,7 @@ We timed each run below on this project's machine (8 cores, 24 GiB), on a fresh 
 | `make gds`, fvc_phases's layout and its cells from source | 4d6c900 | 8 | 19.3 | 72.09 um x 87.14 um |
 
 - The CI figures include `apt-get update`, the venv install and the tests (182 passed at 39be88f, 183 at 4f38160, 257 at 7141e13, 293 at 883462d, 371 at 72f4fa9, 403 at b6b2a97).
+- At 2058d55, with fvc_transfer and its tests, CI took 2070 s, 34.5 minutes: the tests 102 s (509 passed), the spec check 1707 s with 39 items, the faults 165 s, and drc, lvs and pex 62, 40 and 40 s. Five of our 24-period studies and a budget deck held five to six other cores throughout, so the run is slower than a quiet one by an amount we have not measured. The spec check grew by 469 s over 1238 s at 8a92d02, about what fvc_transfer's 879 CPU s on two cores would add.
 - At 3d4b42b, whose commit since 1e01979 changes notes and a comment, CI took 1424 s, 23.7 minutes, with nothing else running: the tests 87 s (455 passed), the spec check 1140 s, the faults 128 s, and drc, lvs and pex 24, 28 and 27 s. The two quiet runs of the same work differ by 124 s.
 - At 1e01979, whose commit since 9f77072 changes notes and the merge script's reading of m, CI took 1548 s, 25.8 minutes, with nothing else running on the machine: the tests 94 s (455 passed), the spec check 1240 s, the faults 136 s, and drc, lvs and pex 29, 33 and 32 s. The spec check kept its 38 items and the faults their 5. The same content took 2572 to 2849 s at dc6bd07 and 72833c8, and the last CI of that content, at 5df95b7, 2776 s.
 - At 9f77072 CI took 1933 s, 32.2 minutes, against 2572 to 2849 s for the same content at dc6bd07 and 72833c8: the tests 86 s (454 passed), the spec check 1605 s, the faults 168 s, and drc, lvs and pex 28, 29 and 28 s. Our bench timings held the other six cores the whole time, so the run was slower than on a quiet machine by an amount we have not measured. The spec check kept its 38 items and the faults their 5.
