@@ -85,7 +85,7 @@ Read over the 24th VD50 period at 9.5 MHz (`make transfer_sweep`), adjacent code
 
 ## Error budget
 
-benches/transfer_design splits VPK's error into the plan's lines. Its period deck runs the extracted fvc for 24 VD50 periods with the bench's stimulus and presets and reads over the last period: C1 just before the ramp (the reset's residue), C1's swing and its slope over the middle half of the ramp (the ramp's effective length against T, whose shortfall times the slope is the charge lost at the steering crossings and to RAMP's skew), C1's peak as XFER starts, and VPK's mean and its drop from C1's peak (the transfer). Its junction deck reads the whole C1 net by AC at six levels from 0 to 1.33 V. budget.py turns each fixed part b into an error after a trim at 9.5 MHz, (b / 0.8421 V) x (1 - F / 9.5 MHz), and also splits the measured error exactly, against the same corner's run at 9.5 MHz.
+benches/transfer_design splits VPK's error into the plan's lines. Its period deck runs the extracted fvc for 24 VD50 periods with the bench's stimulus and presets and reads over the last period: C1 just before the ramp (the reset's residue), C1's swing and its slope over the middle half of the ramp (the ramp's effective length against T, whose shortfall times the slope is the charge lost at the steering crossings and to RAMP's skew), C1's peak as XFER starts, and VPK's mean and its drop from C1's peak (the transfer). Its junction deck reads the whole C1 net by AC at six levels from 0 to 1.33 V, with the divider's Q held low, so RAMP is low and the steering pair sends IRP to the dump. Its operating point fails at fs_cold, which has no junction figure. budget.py turns each fixed part b into an error after a trim at 9.5 MHz, (b / 0.8421 V) x (1 - F / 9.5 MHz), and also splits the measured error exactly, against the same corner's run at 9.5 MHz.
 
 We ran `CORES="0 7" sh benches/transfer_design/make_decks.sh RUN build/sim/fvc.spice ss_hot=63 tt=46`, and the same with `CORES=any` and `ff_cold=23`, on the simulation netlist of fvc from 1060465's layout, with gear at reltol 1e-4, abstol 1e-13 and ngspice's default solver. Each code is the one that the 24-period search of `make transfer_sweep` chose, 63 at ss_hot being the top of the range. At 9.5 MHz the decks read VPK at 0.8403, 0.8251 and 0.8418 V, within 0.003% of the sweep's runs at the same codes.
 

@@ -118,7 +118,19 @@ We ran the bench at each corner with `signoff sim signoff/cfc_loop.toml fvc_tran
 | fs_cold | 6 | 204.1 | the confirming pair had not settled |
 | five corners | 25 | 879.3, 14.7 CPU minutes | |
 
-- The plan's line is 16 CPU minutes for five runs of about 50 VCMP periods. Each transient holds 8.25 VCMP periods and takes 36.7 CPU s on average at tt and 41.0 s at ff_cold, 4.5 and 5.0 s a period.
+Each transient at tt and ff_cold, from the same run.sp files run again with `rusage trantime tranpoints` after each transient, each on a core of its own while a CI run held two other cores:
+
+| Run | tt, code | tt, transient CPU s | tt, time points | ff_cold, code | ff_cold, transient CPU s | ff_cold, time points |
+|---|---|---|---|---|---|---|
+| search | 16 | 30.9 | 3152 | 16 | 38.9 | 3436 |
+| search | 48 | 29.5 | 3165 | 48 | 34.3 | 3448 |
+| pair | 50 | 29.6 | 3163 | 27 | 31.3 | 3392 |
+| pair | 51 | 30.1 | 3186 | 28 | 35.7 | 3401 |
+| pair, moved | 49 | 28.9 | 3161 | 26 | 34.0 | 3398 |
+| pair, moved | | | | 25 | 34.2 | 3369 |
+| whole run, with reading the netlist | | 156.3 | | | 220.7 | |
+
+- The plan's line is 16 CPU minutes for five runs of about 50 VCMP periods. Each transient holds 8.25 VCMP periods. In the busy runs of the first table a run took 36.7 CPU s on average at tt and 41.0 s at ff_cold, and in the quieter ones of the second 28.9 to 30.9 s and 31.3 to 38.9 s, 3.6 and 4.2 s a period on average.
 - On the drawn cell no corner reaches the runs at 6 and 12 MHz, so the figure above is short of what a converter that settles would cost. Two runs more a corner, at the corner's average cost a run, give about 20 CPU minutes for the five corners, 1.3 times the line.
 - The pair's moves cost most. At ff_cold and fs_cold the search's line missed by two and three codes, because its unsettled readings drift as well as close on the target (doc/fvc_transfer.md), and each move is a run. Once IRP settles within four periods the search should land within a code, and five runs a corner of about 8 VCMP periods would sit near the line.
 - The same runs before vntol, rshunt and KLU were added took 1078 CPU s for the five corners on a machine as busy, and every corner ran the same codes in the same order. We have not timed the three settings apart.
